@@ -1,0 +1,39 @@
+* Input integrator INT1
+
+* The filter input reaches the virtual grounds through two banks in parallel
+* (R/2), which gives the ladder's 0 dB at DC. The own-output bank is the source
+* termination, and fbp/fbn carry INT2's output, already crossed at the top.
+.subckt integ_in inp inn fbp fbn outp outn vcm ibias
++ trim_coarse[2] trim_coarse[1] trim_coarse[0]
++ trim_fine[4] trim_fine[3] trim_fine[2] trim_fine[1] trim_fine[0] vdd vss
+
+* Op-amp, CMFB loop closed by the cmo-cmc wire
+Xamp vgp vgn outp outn vcm cm cm ibias vdd vss opamp
+
+* Input banks, two per side
+Xinp1 inp vgn trim_coarse[2] trim_coarse[1] trim_coarse[0] trim_fine[4] trim_fine[3] trim_fine[2] trim_fine[1] trim_fine[0] vdd vss sprb
+Xinp2 inp vgn trim_coarse[2] trim_coarse[1] trim_coarse[0] trim_fine[4] trim_fine[3] trim_fine[2] trim_fine[1] trim_fine[0] vdd vss sprb
+Xinn1 inn vgp trim_coarse[2] trim_coarse[1] trim_coarse[0] trim_fine[4] trim_fine[3] trim_fine[2] trim_fine[1] trim_fine[0] vdd vss sprb
+Xinn2 inn vgp trim_coarse[2] trim_coarse[1] trim_coarse[0] trim_fine[4] trim_fine[3] trim_fine[2] trim_fine[1] trim_fine[0] vdd vss sprb
+
+* Source termination
+Xownp outp vgn trim_coarse[2] trim_coarse[1] trim_coarse[0] trim_fine[4] trim_fine[3] trim_fine[2] trim_fine[1] trim_fine[0] vdd vss sprb
+Xownn outn vgp trim_coarse[2] trim_coarse[1] trim_coarse[0] trim_fine[4] trim_fine[3] trim_fine[2] trim_fine[1] trim_fine[0] vdd vss sprb
+
+* INT2 feedback
+Xfbp fbp vgn trim_coarse[2] trim_coarse[1] trim_coarse[0] trim_fine[4] trim_fine[3] trim_fine[2] trim_fine[1] trim_fine[0] vdd vss sprb
+Xfbn fbn vgp trim_coarse[2] trim_coarse[1] trim_coarse[0] trim_fine[4] trim_fine[3] trim_fine[2] trim_fine[1] trim_fine[0] vdd vss sprb
+
+* C1 pair
+XC1p outp vgn cint1
+XC1n outn vgp cint1
+
+* Estimated wire loads until the core is drawn
+* 40 fF on each virtual ground (about 150 um of metal to eight banks and C1),
+* 120 fF on each output (about 450 um to INT2 and the own bank), 5 fF on cmo-cmc.
+Cwvgp vgp vss 40f
+Cwvgn vgn vss 40f
+Cwop outp vss 120f
+Cwon outn vss 120f
+Cwcm cm vss 5f
+.ends
