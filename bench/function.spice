@@ -45,8 +45,8 @@ meas tran cm_idle avg v(cm) from=22u to=25u
 meas tran dm_idle avg v(dm) from=22u to=25u
 let cm_error = abs(v(cm) - cm_idle)
 let dm_error = abs(v(dm) - dm_idle)
-meas tran t_cm when cm_error=5m cross=last
-meas tran t_dm when dm_error=5m cross=last
+meas tran t_cm when cm_error=5m cross=last to=24.9u
+meas tran t_dm when dm_error=5m cross=last to=24.9u
 let settle_us = max(t_cm, t_dm)*1e6
 print settle_us
 

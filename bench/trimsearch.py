@@ -70,7 +70,7 @@ while t < length(ratio)
   end
   let t = t + 1
 end
-let clamped = (target lt ratio[0]) + (target gt ratio[length(ratio) - 1])
+let clamped = (target gt ratio[0]) + (target lt ratio[length(ratio) - 1])
 print code clamped
 
 * Program the code

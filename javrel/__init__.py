@@ -1,0 +1,1 @@
+"""Javrel resistor bank tools"""

@@ -1,0 +1,132 @@
+"""Production trim procedure"""
+import csv
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from javrel import sprb, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+TABLE = CASES / "trim_table.csv"
+
+
+def read_cases():
+    lines = [line for line in (CASES / "trim_cases.csv").read_text().splitlines() if not line.startswith("#")]
+    return [(float(row["fmid_hz"]), int(row["code"]), row["clamped"] == "yes") for row in csv.DictReader(lines)]
+
+
+def run_tool(*args):
+    print("running javrel.trim", *args)
+    return subprocess.run([sys.executable, "-m", "javrel.trim", *args], cwd=ROOT, capture_output=True, text=True)
+
+
+# Cases
+
+@pytest.mark.parametrize("fmid, code, clamped", read_cases())
+def test_pick_code(fmid, code, clamped):
+    table = trim.load_table(TABLE)
+    picked = trim.pick_code(fmid, table)
+    print(f"f_mid {fmid:g} Hz: code {picked[0]}, clamped {picked[1]}")
+    assert picked == (code, clamped)
+
+
+def test_cases_reach_both_ends():
+    cases = read_cases()
+    assert (0, True) in [(code, clamped) for _, code, clamped in cases]
+    assert (127, True) in [(code, clamped) for _, code, clamped in cases]
+
+
+def test_pick_code_either_order():
+    table = trim.load_table(TABLE)[::-1]
+    assert trim.pick_code(377.0e3, table) == (127 - 100, False)
+    assert trim.pick_code(377.4e3, table) == (127 - 99, False)
+    assert trim.pick_code(800e3, table) == (127, True)
+    assert trim.pick_code(250e3, table) == (0, True)
+
+
+@pytest.mark.parametrize("fmid", [0, -475e3, float("nan")])
+def test_pick_code_rejects(fmid):
+    with pytest.raises(ValueError):
+        trim.pick_code(fmid, trim.load_table(TABLE))
+
+
+def test_cli():
+    done = run_tool("--fmid", "475e3", "--table", str(TABLE))
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == ["code = 68", "trim_coarse = 011, trim_fine = 00100", "clamped = no"]
+    done = run_tool("--fmid", "250e3", "--table", str(TABLE))
+    assert done.stdout.splitlines()[-1] == "clamped = yes"
+
+
+# Missing or garbled tables
+
+def garble(tmp_path, change):
+    lines = TABLE.read_text().splitlines()
+    lines = change(lines)
+    path = tmp_path / "table.csv"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+GARBLED = {
+    "no header": lambda lines: lines[1:],
+    "no column names": lambda lines: lines[:1] + lines[2:],
+    "row missing": lambda lines: lines[:50] + lines[51:],
+    "row repeated": lambda lines: lines[:50] + [lines[49]] + lines[51:],
+    "text in a row": lambda lines: lines[:20] + ["18,abc,1.2"] + lines[21:],
+    "short row": lambda lines: lines[:20] + ["18,55000.0"] + lines[21:],
+    "extra field": lambda lines: lines[:20] + [lines[20] + ",1"] + lines[21:],
+    "ratio off": lambda lines: lines[:20] + [lines[20].rsplit(",", 1)[0] + ",1.5"] + lines[21:],
+    "zero ohms": lambda lines: lines[:20] + ["18,0,0"] + lines[21:],
+    "empty": lambda lines: [],
+}
+
+
+@pytest.mark.parametrize("name", GARBLED)
+def test_garbled_table_fails(tmp_path, name):
+    path = garble(tmp_path, GARBLED[name])
+    with pytest.raises(trim.TableError):
+        trim.load_table(path)
+    done = run_tool("--fmid", "475e3", "--table", str(path))
+    assert done.returncode != 0 and "trim: error" in done.stderr
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(trim.TableError):
+        trim.load_table(tmp_path / "none.csv")
+    done = run_tool("--fmid", "475e3", "--table", str(tmp_path / "none.csv"))
+    assert done.returncode != 0 and "no code table" in done.stderr
+
+
+# Table writer
+
+def test_table_from_log(tmp_path):
+    ohms = [sprb.drawn_ohms(sprb.size(40e3, 40, 1.5, 4), code) for code in range(128)]
+    log = tmp_path / "run.log"
+    log.write_text("ngspice noise\n" + "".join(f"row {code} {value:.2f}\n" for code, value in enumerate(ohms)))
+    trim.table_from_log(log, tmp_path / "table.csv")
+    ratio = trim.load_table(tmp_path / "table.csv")
+    assert ratio[64] == 1.0 and ratio[0] == pytest.approx(ohms[0] / ohms[64], rel=1e-5)
+
+    # A log with a code missing or a failed point must not give a table
+    log.write_text("".join(f"row {code} {value:.2f}\n" for code, value in enumerate(ohms) if code != 7))
+    with pytest.raises(trim.TableError):
+        trim.table_from_log(log, tmp_path / "bad.csv")
+    log.write_text("".join(f"row {code} {0 if code == 7 else value:.2f}\n" for code, value in enumerate(ohms)))
+    with pytest.raises(trim.TableError):
+        trim.table_from_log(log, tmp_path / "bad.csv")
+
+
+# Committed table against the drawn bank
+
+def test_committed_table_follows_the_bank():
+    table = trim.load_table()
+    bank = sprb.size(40e3, 40, 1.5, 4)
+    drawn = np.array([sprb.drawn_ohms(bank, code) for code in range(128)])
+    error = table / (drawn / drawn[64]) - 1
+    print(f"worst ratio error against the ideal drawn bank: {100 * np.abs(error).max():.3f} %")
+    assert np.abs(error).max() < 0.005
