@@ -37,18 +37,26 @@ Bs2m s2m 0 V = v(dm)*sin(6.283185307179586*2e6*(time - 25e-6))
 Bc2m c2m 0 V = v(dm)*cos(6.283185307179586*2e6*(time - 25e-6))
 
 .control
-save dm cm s50 c50 s2m c2m vdd#branch
+save dm cm vcm_monitor s50 c50 s2m c2m vdd#branch
 tran 2n 65u 0 10n
 
-* Settling from power-up: last time outside 5 mV of the idle values
-meas tran cm_idle avg v(cm) from=22u to=25u
+* Settling from power-up: last time the output common mode is 10 mV or more
+* from vcm, or the difference 5 mV or more from its idle value
 meas tran dm_idle avg v(dm) from=22u to=25u
-let cm_error = abs(v(cm) - cm_idle)
+let cm_error = abs(v(cm) - v(vcm_monitor))
 let dm_error = abs(v(dm) - dm_idle)
-meas tran t_cm when cm_error=5m cross=last to=24.9u
+meas tran t_cm when cm_error=10m cross=last to=24.9u
 meas tran t_dm when dm_error=5m cross=last to=24.9u
-let settle_us = max(t_cm, t_dm)*1e6
-print settle_us
+meas tran cm_end max cm_error from=22u to=25u
+meas tran dm_end max dm_error from=22u to=25u
+
+* Outputs still away at the end of the idle window have not settled
+if (cm_end lt 10m) and (dm_end lt 5m)
+  let settle_us = max(t_cm, t_dm)*1e6
+  print settle_us
+else
+  echo "settle_us = nan"
+end
 
 * Idle supply current
 meas tran i_idle avg vdd#branch from=20u to=25u
