@@ -45,8 +45,18 @@ tran 2n 65u 0 10n
 meas tran dm_idle avg v(dm) from=22u to=25u
 let cm_error = abs(v(cm) - v(vcm_monitor))
 let dm_error = abs(v(dm) - dm_idle)
-meas tran t_cm when cm_error=10m cross=last to=24.9u
-meas tran t_dm when dm_error=5m cross=last to=24.9u
+meas tran cm_peak max cm_error from=0 to=24.9u
+meas tran dm_peak max dm_error from=0 to=24.9u
+
+* An error that never leaves its band has settled from the start
+let t_cm = 0
+let t_dm = 0
+if cm_peak ge 10m
+  meas tran t_cm when cm_error=10m cross=last to=24.9u
+end
+if dm_peak ge 5m
+  meas tran t_dm when dm_error=5m cross=last to=24.9u
+end
 meas tran cm_end max cm_error from=22u to=25u
 meas tran dm_end max dm_error from=22u to=25u
 
