@@ -11,6 +11,74 @@ from javrel import trim  # noqa: E402
 
 F_TARGET = 500e3
 
+
+def corner(gain_name, corner_name):
+    """Control lines that measure the -3 dB frequency of v(outp)-v(outn) against its 1 kHz gain."""
+    return f"""ac dec 100 1k 3meg
+let gain = db(v(outp) - v(outn))
+meas ac {gain_name} find gain at=1k
+let gain_rel = gain - {gain_name}
+meas ac {corner_name} when gain_rel=-3.0103 fall=1"""
+
+
+def search(ratios, target_hz=F_TARGET):
+    """Control lines that pick the code whose R(t)/R(64) lies nearest to fmid/target, into code and clamped."""
+    values = " ".join(f"{value:.6f}" for value in ratios)
+    return f"""compose ratio values {values}
+let target = fmid/{target_hz}
+let code = 0
+let error = 1e9
+let t = 0
+while t < length(ratio)
+  let miss = abs(ratio[t] - target)
+  if miss < error
+    let error = miss
+    let code = t
+  end
+  let t = t + 1
+end
+let clamped = (target gt ratio[0]) + (target lt ratio[length(ratio) - 1])"""
+
+
+# Thermometer coarse bits from the b end, binary fine bits
+PROGRAM = """let coarse = floor(code/32)
+let fine = code - 32*coarse
+let b = coarse ge 3
+alterparam tc2 = $&b
+let b = coarse ge 2
+alterparam tc1 = $&b
+let b = coarse ge 1
+alterparam tc0 = $&b
+let b = floor(fine/16)
+alterparam tf4 = $&b
+let b = floor(fine/8) - 2*floor(fine/16)
+alterparam tf3 = $&b
+let b = floor(fine/4) - 2*floor(fine/8)
+alterparam tf2 = $&b
+let b = floor(fine/2) - 2*floor(fine/4)
+alterparam tf1 = $&b
+let b = fine - 2*floor(fine/2)
+alterparam tf0 = $&b"""
+
+
+def harmonics(start, stop):
+    """Control lines that give hd3_dbc from the products over [start, stop], a whole number of periods."""
+    return f"""meas tran s1_int integ v(s1) from={start} to={stop}
+meas tran c1_int integ v(c1q) from={start} to={stop}
+meas tran s3_int integ v(s3) from={start} to={stop}
+meas tran c3_int integ v(c3q) from={start} to={stop}
+let hd3_dbc = 20*log10(sqrt(s3_int^2 + c3_int^2)/sqrt(s1_int^2 + c1_int^2))"""
+
+
+def products(frequency):
+    """B sources that multiply v(dm) with the first and third harmonics of frequency."""
+    omega = f"{6.283185307179586 * frequency:.10g}"
+    return f"""Bs1 s1 0 V = v(dm)*sin({omega}*time)
+Bc1 c1q 0 V = v(dm)*cos({omega}*time)
+Bs3 s3 0 V = v(dm)*sin(3*{omega}*time)
+Bc3 c3q 0 V = v(dm)*cos(3*{omega}*time)"""
+
+
 DECK = """Javrel {name} bench
 .include "{header}"
 .include "{netlist}"
@@ -48,50 +116,16 @@ save outp outn {saves}
 alterparam vdd=1.8
 reset
 option temp=27
-ac dec 100 1k 3meg
-let gain = db(v(outp) - v(outn))
-meas ac g0 find gain at=1k
-let gain_rel = gain - g0
-meas ac fmid when gain_rel=-3.0103 fall=1
+{corner}
 let fmid_khz = fmid/1e3
 print fmid_khz
 
 * Pick the code whose R(t)/R(64) lies nearest to f_mid/500 kHz
-compose ratio values {ratios}
-let target = fmid/{target}
-let code = 0
-let error = 1e9
-let t = 0
-while t < length(ratio)
-  let miss = abs(ratio[t] - target)
-  if miss < error
-    let error = miss
-    let code = t
-  end
-  let t = t + 1
-end
-let clamped = (target gt ratio[0]) + (target lt ratio[length(ratio) - 1])
+{search}
 print code clamped
 
 * Program the code
-let coarse = floor(code/32)
-let fine = code - 32*coarse
-let b = coarse ge 3
-alterparam tc2 = $&b
-let b = coarse ge 2
-alterparam tc1 = $&b
-let b = coarse ge 1
-alterparam tc0 = $&b
-let b = floor(fine/16)
-alterparam tf4 = $&b
-let b = floor(fine/8) - 2*floor(fine/16)
-alterparam tf3 = $&b
-let b = floor(fine/4) - 2*floor(fine/8)
-alterparam tf2 = $&b
-let b = floor(fine/2) - 2*floor(fine/4)
-alterparam tf1 = $&b
-let b = fine - 2*floor(fine/2)
-alterparam tf0 = $&b
+{program}
 
 * Return to the point's supply and temperature
 alterparam vdd={vdd_point}
@@ -106,10 +140,9 @@ def run(name, source, measure, extra="", saves=""):
     """Write the deck, run ngspice once, and echo its figures."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     table = trim.load_table(ROOT / "javrel" / "code_table.csv")
-    ratios = " ".join(f"{value:.6f}" for value in table)
     deck = DECK.format(name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       root=ROOT, source=source, extra=extra, saves=saves, ratios=ratios, target=F_TARGET,
-                       vdd_point=os.environ["SIGNOFF_VDD"], measure=measure)
+                       root=ROOT, source=source, extra=extra, saves=saves, corner=corner("g0", "fmid"),
+                       search=search(table), program=PROGRAM, vdd_point=os.environ["SIGNOFF_VDD"], measure=measure)
     path = folder / f"{name}.spice"
     path.write_text(deck)
     print(f"{name}: running {path}", flush=True)
