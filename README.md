@@ -108,11 +108,12 @@ in `signoff/pending`, which CI prints.
 | trim_coarse[2:0] | input | thermometer part of the trim word (000, 001, 011, 111), static |
 | trim_fine[4:0] | input | binary part of the trim word, static |
 | ibias | input | 10 µA reference current into the pin |
-| vcm | output | monitor of the internal VDD/2 reference (about 117 kΩ source). It must not be loaded: a DC load or a sampling capacitor on it moves the common mode of all four op-amps |
+| vcm | output | monitor of the internal VDD/2 reference. Its source is the divider itself, four res_high_po units of about 59 kΩ a half, so about 117 kΩ. It must not be loaded: a DC load or a sampling capacitor on it moves the common mode of all four op-amps |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 The trim code is t = 32 · (coarse ones) + fine. Mid code t = 64
-(coarse 011, fine 00000) gives 40.0 kΩ per bank. Changing the code while
+(coarse 011, fine 00000) gives 40.0 kΩ per bank at tt, by the code table
+that `make table` simulates. Changing the code while
 the filter runs steps the output.
 
 ## SPRB sizing
