@@ -29,4 +29,4 @@ segments.
      - -89.1 dBc
 
 The figures come from ``make crossings`` on the schematic netlists of
-commit "Record the slow, low-RC crossing" and were not run again since.
+commit d4664ed and were not run again since.

@@ -28,3 +28,5 @@ imbalance from the load on vss has to settle. The bias testbench gives
 0.59 us at tt, 0.71 us at slow and 0.47 us at fast. Note that the
 capacitor on vdd passes supply noise to vcm at half amplitude, which is what
 a reference that tracks vdd/2 should do.
+
+The failing figures come from signoff sim runs of the bias testbench on an earlier cut of the cell, which was not committed. The figures after the fix are those of the signoff run in CI on commit bcec0bf.

@@ -35,3 +35,5 @@ output at 0 V in the operating point and releases it with the supply up. Its
 row filter_return_to_vcm (at most 20 us) runs at every corner, and the
 trim testbenches start from a plain operating point, so a state like this
 one fails them too.
+
+The failing figures come from the trimmed testbench through signoff sim and a hand-run transient from its operating point, on the first op-amp cut, which was not committed.

@@ -22,3 +22,5 @@ Fix
 Draw the ibias diode, its copy into the NMOS reference and the first-stage
 fixed loads as pfet_01v8_lvt at L = 4 um. The pin now sits at 0.43 V at the
 slow corner and 0.72 V at the typical corner.
+
+The figures come from signoff sim runs on an earlier cut of the op-amp, which was not committed.

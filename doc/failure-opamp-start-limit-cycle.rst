@@ -31,3 +31,5 @@ sinks only have to lift the small CM diode current, and the second stage turns
 on without a large swing of cmo. The opamp_start testbench now settles in
 5.0 us at the typical corner, 5.5 us at the slow corner and 4.5 us at the
 fast corner.
+
+The failing figures come from signoff sim runs of the opamp_start and loops testbenches on an earlier cut of the op-amp, which was not committed. The figures after the fix are those of the signoff run in CI on commit bcec0bf.

@@ -30,3 +30,5 @@ midpoint of two 500 kOhm resistors across the first-stage outputs. For the
 common mode that small device is a diode, and the second-stage drivers M3 and
 M4 copy its current. The inner loop gain falls well below one, and every
 integrator now shows a common-mode loop gain that starts at 0 deg.
+
+The figures come from signoff sim runs of the loops testbench on an earlier cut of the op-amp, which was not committed.

@@ -25,3 +25,5 @@ You will then see the bank at −83.6 dBc at the slow corner (worst at code 31) 
 
 Note that the wide coarse switches load node b with about 1.4 pF at code 64 and delay the bank current by 1.8° at 500 kHz at code 0.
 If you shrink them, rerun bench/bank_hd3.spice at the slow corner and the supply check before you trust the code table.
+
+The failing figures come from signoff sim runs of the bank_hd3 testbench and from hand-run DC decks of the sprb cell on an earlier cut, neither committed. After the fix, the -83.6 dBc is the signoff run in CI on commit bcec0bf. The supply change and the load on node b come from the hand-run decks, which are not committed.
