@@ -3,12 +3,12 @@
 * Each input pair (ap, an) reaches the virtual grounds through one bank per
 * side, so the output is -(ap1-an1 + ap2-an2)/(sRC). Signs are set by the
 * wiring above. The unit width w sets the capacitor (see cint.spice).
-.subckt integ ap1 an1 ap2 an2 outp outn vcm ibias
+.subckt integ ap1 an1 ap2 an2 outp outn oap oan cmo cmc vcm ibias
 + trim_coarse[2] trim_coarse[1] trim_coarse[0]
 + trim_fine[4] trim_fine[3] trim_fine[2] trim_fine[1] trim_fine[0] vdd vss w=20
 
-* Op-amp, CMFB loop closed by the cmo-cmc wire
-Xamp vgp vgn outp outn vcm cm cm ibias vdd vss opamp
+* Op-amp, with its outputs and cmo, cmc as ports, as in integ_in
+Xamp vgp vgn oap oan vcm cmo cmc ibias vdd vss opamp
 
 * Input banks
 Xa1p ap1 vgn trim_coarse[2] trim_coarse[1] trim_coarse[0] trim_fine[4] trim_fine[3] trim_fine[2] trim_fine[1] trim_fine[0] vdd vss sprb
@@ -27,5 +27,5 @@ Cwvgp vgp vss 40f
 Cwvgn vgn vss 40f
 Cwop outp vss 120f
 Cwon outn vss 120f
-Cwcm cm vss 5f
+Cwcm cmc vss 5f
 .ends

@@ -1,14 +1,22 @@
 * Input integrator INT1
 
+* Its leaf cells, so that the drawn cell's schematic stands alone for LVS
+.include ../build/xschem/opamp.spice
+.include ../build/xschem/sprb.spice
+.include cint.spice
+
 * The filter input reaches the virtual grounds through two banks in parallel
 * (R/2), which gives the ladder's 0 dB at DC. The own-output bank is the source
 * termination, and fbp/fbn carry INT2's output, already crossed at the top.
-.subckt integ_in inp inn fbp fbn outp outn vcm ibias
+.subckt integ_in inp inn fbp fbn outp outn oap oan cmo cmc vcm ibias
 + trim_coarse[2] trim_coarse[1] trim_coarse[0]
 + trim_fine[4] trim_fine[3] trim_fine[2] trim_fine[1] trim_fine[0] vdd vss
 
-* Op-amp, CMFB loop closed by the cmo-cmc wire
-Xamp vgp vgn outp outn vcm cm cm ibias vdd vss opamp
+* Op-amp
+* Its outputs (oap, oan) and its CMFB output and control (cmo, cmc) are
+* ports of their own, joined to outp, outn and to each other by wires in the
+* top, so that a bench can break both loops at the cell's ports.
+Xamp vgp vgn oap oan vcm cmo cmc ibias vdd vss opamp
 
 * Input banks, two per side
 Xinp1 inp vgn trim_coarse[2] trim_coarse[1] trim_coarse[0] trim_fine[4] trim_fine[3] trim_fine[2] trim_fine[1] trim_fine[0] vdd vss sprb
@@ -35,5 +43,5 @@ Cwvgp vgp vss 40f
 Cwvgn vgn vss 40f
 Cwop outp vss 120f
 Cwon outn vss 120f
-Cwcm cm vss 5f
+Cwcm cmc vss 5f
 .ends
