@@ -22,31 +22,27 @@ x31 a b31 lo lo lo hi hi hi hi hi vdd 0 sprb
 .save i(vb96) i(vb100) i(vb16) i(vb31)
 
 .control
-* Skip the first period, then take two whole periods on a uniform grid.
+* Skip the first period, then take two whole periods
 tran 10n 60u 20u 10n
-linearize
-let span = length(time) - 2
-let t = time[0,span] - time[0]
-let w = 2*pi*50e3
+let t_start = 20u
+let t_stop = 60u
+let fundamental = 50e3
 let worst = -1000
 let failed = 0
 
 foreach code 96 100 16 31
-  * Clear the last code's figures, so a failed step reads as nan.
-  let h1 = 0
-  let h3 = 0
-  let i = 0
-  let i = -i(vb$code)[0,span]
-  let h1 = sqrt(mean(i*sin(w*t))^2 + mean(i*cos(w*t))^2)
-  let h3 = sqrt(mean(i*sin(3*w*t))^2 + mean(i*cos(3*w*t))^2)
+  * Clear the last code's figures, so a failed step reads as nan
+  unlet signal h1 h3 hd3_dbc
+  let signal = -i(vb{$code})
+  .include harmonics.inc
   if h1 > 1e-7
-    let hd3_t$code = db(h3/h1)
-    print hd3_t$code
-    if hd3_t$code > worst
-      let worst = hd3_t$code
+    let hd3_t{$code} = hd3_dbc
+    print hd3_t{$code}
+    if hd3_dbc > worst
+      let worst = hd3_dbc
     end
   else
-    echo "hd3_t$code = nan"
+    echo "hd3_t{$code} = nan"
     let failed = 1
   end
 end

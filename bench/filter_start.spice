@@ -35,18 +35,17 @@ let e3 = abs((v(xdut.y3p) + v(xdut.y3n))/2 - v(vcm_monitor))
 let e4 = abs((v(outp) + v(outn))/2 - v(vcm_monitor))
 let ed = abs(v(outp) - v(outn))
 
-* Last time any integrator is 10 mV or more from vcm, or the output difference 10 mV or more
-let worst = e1
-let worst = worst*(worst ge e2) + e2*(e2 gt worst)
-let worst = worst*(worst ge e3) + e3*(e3 gt worst)
-let worst = worst*(worst ge e4) + e4*(e4 gt worst)
-let worst = worst*(worst ge ed) + ed*(ed gt worst)
-meas tran settled_at when worst=10m cross=last
-meas tran worst_end max worst from=28u to=30u
-print worst_end
-
-* A filter still away from vcm at the end has not settled, and gives no figure
-if worst_end lt 10m
+* Settle: every integrator within 10 mV of vcm and the output difference within 10 mV
+let error = e1
+let error = error*(error ge e2) + e2*(e2 gt error)
+let error = error*(error ge e3) + e3*(e3 gt error)
+let error = error*(error ge e4) + e4*(e4 gt error)
+let error = error*(error ge ed) + ed*(ed gt error)
+let band = 10m
+let t_begin = 0
+let t_end = 30u
+.include settling.inc
+if settled_at ge 0
   let settle_us = settled_at*1e6
   print settle_us
 else

@@ -28,40 +28,27 @@ Xdut inp inn outp outn 0 vdd vdd 0 0 0 0 0 ibias vcm_monitor vdd vss javrel
 Clp outp 0 2p
 Cln outn 0 2p
 
-* Output difference and common mode, and their products with the tones
+* Output difference and common mode
 Bdm dm 0 V = v(outp) - v(outn)
 Bcm cm 0 V = (v(outp) + v(outn))/2
-Bs50 s50 0 V = v(dm)*sin(6.283185307179586*50e3*(time - 25e-6))
-Bc50 c50 0 V = v(dm)*cos(6.283185307179586*50e3*(time - 25e-6))
-Bs2m s2m 0 V = v(dm)*sin(6.283185307179586*2e6*(time - 25e-6))
-Bc2m c2m 0 V = v(dm)*cos(6.283185307179586*2e6*(time - 25e-6))
 
 .control
-save dm cm vcm_monitor s50 c50 s2m c2m vdd#branch
+save dm cm vcm_monitor vdd#branch
 tran 2n 65u 0 10n
 
-* Settling from power-up: last time the output common mode is 10 mV or more
-* from vcm, or the difference 5 mV or more from its idle value
+* Settle from power-up: common mode within 10 mV of vcm, difference within 5 mV of its idle value
 meas tran dm_idle avg v(dm) from=22u to=25u
-let cm_error = abs(v(cm) - v(vcm_monitor))
-let dm_error = abs(v(dm) - dm_idle)
-meas tran cm_peak max cm_error from=0 to=24.9u
-meas tran dm_peak max dm_error from=0 to=24.9u
-
-* An error that never leaves its band has settled from the start
-let t_cm = 0
-let t_dm = 0
-if cm_peak ge 10m
-  meas tran t_cm when cm_error=10m cross=last to=24.9u
-end
-if dm_peak ge 5m
-  meas tran t_dm when dm_error=5m cross=last to=24.9u
-end
-meas tran cm_end max cm_error from=22u to=25u
-meas tran dm_end max dm_error from=22u to=25u
-
-* Outputs still away at the end of the idle window have not settled
-if (cm_end lt 10m) and (dm_end lt 5m)
+let t_begin = 0
+let t_end = 24.9u
+let error = abs(v(cm) - v(vcm_monitor))
+let band = 10m
+.include settling.inc
+let t_cm = settled_at
+let error = abs(v(dm) - dm_idle)
+let band = 5m
+.include settling.inc
+let t_dm = settled_at
+if (t_cm ge 0) and (t_dm ge 0)
   let settle_us = max(t_cm, t_dm)*1e6
   print settle_us
 else
@@ -75,16 +62,17 @@ print idd_ma
 
 * Tone amplitudes over one 50 kHz period, 20 us after the tones start
 * The source amplitudes repeat a50 and a2m, which .control can't read.
-let a50 = 0.25
-let a2m = 0.5
-meas tran s50_int integ v(s50) from=45u to=65u
-meas tran c50_int integ v(c50) from=45u to=65u
-meas tran s2m_int integ v(s2m) from=45u to=65u
-meas tran c2m_int integ v(c2m) from=45u to=65u
-let amp50 = 2*sqrt(s50_int^2 + c50_int^2)/20u
-let amp2m = 2*sqrt(s2m_int^2 + c2m_int^2)/20u
-let gain_db = 20*log10(amp50/a50)
-let rejection_db = gain_db - 20*log10(amp2m/a2m)
+let signal = v(dm)
+let t_start = 45u
+let t_stop = 65u
+let fundamental = 50e3
+.include harmonics.inc
+let amp50 = h1
+let fundamental = 2e6
+.include harmonics.inc
+let amp2m = h1
+let gain_db = 20*log10(amp50/0.25)
+let rejection_db = gain_db - 20*log10(amp2m/0.5)
 print gain_db rejection_db
 .endc
 .end

@@ -29,13 +29,19 @@ Bdm dm 0 V = v(outp) - v(outn)
 save dm
 tran 2n 30u 0 20n
 
-* Settling: last time outside 1% of the output step
+* Settle to 1% of the output step
 meas tran before avg v(dm) from=3u to=5u
 meas tran after avg v(dm) from=27u to=30u
+let error = abs(v(dm) - after)
 let band = 0.01*abs(after - before)
-let miss = abs(v(dm) - after) - band
-meas tran t_last when miss=0 cross=last
-let settle_us = (t_last - 5u)*1e6
-print settle_us
+let t_begin = 5u
+let t_end = 30u
+.include settling.inc
+if settled_at ge 0
+  let settle_us = (settled_at - 5u)*1e6
+  print settle_us
+else
+  echo "settle_us = nan"
+end
 .endc
 .end
