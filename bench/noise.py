@@ -4,7 +4,6 @@ import trimsearch
 # One differential source drives both sides through ideal halves, so that
 # .noise refers the output to it.
 SOURCE = """Vd d 0 dc 0 ac 1
-Vcm cmin 0 {vdd/2}
 Ep sp cmin d 0 0.5
 En sn cmin d 0 -0.5"""
 

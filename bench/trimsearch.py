@@ -9,23 +9,32 @@ sys.path.insert(0, str(ROOT))
 
 from javrel import trim  # noqa: E402
 
-F_TARGET = 500e3
+F_TARGET = trim.TARGET_HZ
+BENCH = ROOT / "bench"
 
 
-def corner(gain_name, corner_name):
-    """Control lines that measure the -3 dB frequency of v(outp)-v(outn) against its 1 kHz gain."""
+def include(name):
+    """Include line for one of the measurement pieces in bench/."""
+    return f".include {BENCH / name}"
+
+
+def corner(name):
+    """Control lines that run the AC sweep and leave the -3 dB frequency of v(outp)-v(outn) in name."""
     return f"""ac dec 100 1k 3meg
-let gain = db(v(outp) - v(outn))
-meas ac {gain_name} find gain at=1k
-let gain_rel = gain - {gain_name}
-meas ac {corner_name} when gain_rel=-3.0103 fall=1"""
+let response = v(outp) - v(outn)
+{include("corner.inc")}
+if fc le 0
+  echo "corner: no -3 dB frequency found"
+  quit 1
+end
+let {name} = fc"""
 
 
 def search(ratios, target_hz=F_TARGET):
-    """Control lines that pick the code whose R(t)/R(64) lies nearest to fmid/target, into code and clamped."""
-    values = " ".join(f"{value:.6f}" for value in ratios)
+    """Control lines that pick the code whose f(t)/f(64) lies nearest to target/fmid, into code and clamped."""
+    values = " ".join(f"{value:.9f}" for value in ratios)
     return f"""compose ratio values {values}
-let target = fmid/{target_hz}
+let target = {target_hz}/fmid
 let code = 0
 let error = 1e9
 let t = 0
@@ -37,68 +46,41 @@ while t < length(ratio)
   end
   let t = t + 1
 end
-let clamped = (target gt ratio[0]) + (target lt ratio[length(ratio) - 1])"""
+let clamped = (target lt ratio[0]) + (target gt ratio[length(ratio) - 1])"""
 
 
-# Thermometer coarse bits from the b end, binary fine bits
-PROGRAM = """let coarse = floor(code/32)
-let fine = code - 32*coarse
-let b = coarse ge 3
-alterparam tc2 = $&b
-let b = coarse ge 2
-alterparam tc1 = $&b
-let b = coarse ge 1
-alterparam tc0 = $&b
-let b = floor(fine/16)
-alterparam tf4 = $&b
-let b = floor(fine/8) - 2*floor(fine/16)
-alterparam tf3 = $&b
-let b = floor(fine/4) - 2*floor(fine/8)
-alterparam tf2 = $&b
-let b = floor(fine/2) - 2*floor(fine/4)
-alterparam tf1 = $&b
-let b = fine - 2*floor(fine/2)
-alterparam tf0 = $&b"""
+# Program the code held in the vector code, at the level in trim_level
+PROGRAM = include("program.inc")
 
 
-def harmonics(start, stop):
-    """Control lines that give hd3_dbc from the products over [start, stop], a whole number of periods."""
-    return f"""meas tran s1_int integ v(s1) from={start} to={stop}
-meas tran c1_int integ v(c1q) from={start} to={stop}
-meas tran s3_int integ v(s3) from={start} to={stop}
-meas tran c3_int integ v(c3q) from={start} to={stop}
-let hd3_dbc = 20*log10(sqrt(s3_int^2 + c3_int^2)/sqrt(s1_int^2 + c1_int^2))"""
-
-
-def products(frequency):
-    """B sources that multiply v(dm) with the first and third harmonics of frequency."""
-    omega = f"{6.283185307179586 * frequency:.10g}"
-    return f"""Bs1 s1 0 V = v(dm)*sin({omega}*time)
-Bc1 c1q 0 V = v(dm)*cos({omega}*time)
-Bs3 s3 0 V = v(dm)*sin(3*{omega}*time)
-Bc3 c3q 0 V = v(dm)*cos(3*{omega}*time)"""
+def conditions(vdd, temp):
+    """Control lines that set the supply, the input common mode and the temperature without a reset."""
+    return f"""alter Vdd dc = {vdd}
+alter Vcm dc = {vdd / 2}
+let trim_level = {vdd}
+option temp = {temp}"""
 
 
 DECK = """Javrel {name} bench
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/javrel.spice"
-.param tc2=0 tc1=1 tc0=1 tf4=0 tf3=0 tf2=0 tf1=0 tf0=0
 
-* Supply, bias current and trim word
+* Supply, bias current and trim word at mid code
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Ibias vdd ibias 10u
-Vc2 c2 0 {{tc2*vdd}}
-Vc1 c1 0 {{tc1*vdd}}
-Vc0 c0 0 {{tc0*vdd}}
-Vf4 f4 0 {{tf4*vdd}}
-Vf3 f3 0 {{tf3*vdd}}
-Vf2 f2 0 {{tf2*vdd}}
-Vf1 f1 0 {{tf1*vdd}}
-Vf0 f0 0 {{tf0*vdd}}
+Vc2 c2 0 0
+Vc1 c1 0 {{vdd}}
+Vc0 c0 0 {{vdd}}
+Vf4 f4 0 0
+Vf3 f3 0 0
+Vf2 f2 0 0
+Vf1 f1 0 0
+Vf0 f0 0 0
 
-* Input through 1 kOhm per side at vdd/2
+* Input through 1 kOhm per side about vdd/2
+Vcm cmin 0 {{vdd/2}}
 {source}
 Rsp sp inp 1k
 Rsn sn inn 1k
@@ -111,46 +93,66 @@ Cln outn 0 2p
 {extra}
 .control
 save outp outn {saves}
-
-* Measure the corner at mid code, 27 C and 1.8 V, as the tester does
-alterparam vdd=1.8
-reset
-option temp=27
-{corner}
-let fmid_khz = fmid/1e3
-print fmid_khz
-
-* Pick the code whose R(t)/R(64) lies nearest to f_mid/500 kHz
-{search}
-print code clamped
-
-* Program the code
-{program}
-
-* Return to the point's supply and temperature
-alterparam vdd={vdd_point}
-reset
-{measure}
+{body}
 .endc
 .end
 """
 
+TRIM = """
+* Measure the corner at mid code, 27 C and 1.8 V, as the tester does
+{tester}
+let code = 64
+{program}
+{corner}
+let fmid_khz = fmid/1e3
+print fmid_khz
 
-def run(name, source, measure, extra="", saves=""):
-    """Write the deck, run ngspice once, and echo its figures."""
+* Pick the code whose f(t)/f(64) lies nearest to 500 kHz/f_mid
+{search}
+print code clamped
+
+* Program the code at the point's supply and temperature
+{point}
+{program}
+"""
+
+
+def point():
+    """Supply and temperature of the point that signoff runs, from its environment."""
+    return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+
+
+def trim_lines(table):
+    """Control lines of the production trim, which leave the filter at the point's conditions."""
+    vdd, temp = point()
+    return TRIM.format(tester=conditions(1.8, 27), program=PROGRAM, corner=corner("fmid"),
+                       search=search(table), point=conditions(vdd, temp))
+
+
+def deck(name, source, body, extra="", saves=""):
+    """Deck text around the cells that signoff supplies."""
+    return DECK.format(name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                       root=ROOT, source=source, extra=extra, saves=saves, body=body)
+
+
+def simulate(name, text):
+    """Run one deck with ngspice in the run folder, echo its output, and fail on any error."""
     folder = Path(os.environ["SIGNOFF_DIR"])
-    table = trim.load_table(ROOT / "javrel" / "code_table.csv")
-    deck = DECK.format(name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       root=ROOT, source=source, extra=extra, saves=saves, corner=corner("g0", "fmid"),
-                       search=search(table), program=PROGRAM, vdd_point=os.environ["SIGNOFF_VDD"], measure=measure)
     path = folder / f"{name}.spice"
-    path.write_text(deck)
+    path.write_text(text)
     print(f"{name}: running {path}", flush=True)
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    print(done.stdout)
+    print(done.stdout, flush=True)
     failed = [line for line in (done.stdout + done.stderr).splitlines()
               if "failed!" in line or line.lstrip().lower().startswith("error")]
     if done.returncode != 0 or failed:
         print(done.stderr, file=sys.stderr)
         sys.exit(f"{name}: ngspice exited with {done.returncode}" + "".join(f"\n  {line}" for line in failed))
+    return done.stdout
+
+
+def run(name, source, measure, extra="", saves=""):
+    """Trim the filter as the tester does, then run measure at the point's conditions."""
+    table = trim.load_table()
+    return simulate(name, deck(name, source, trim_lines(table) + "\n" + measure, extra, saves))

@@ -10,10 +10,14 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
+import numpy as np  # noqa: E402
 import trimsearch  # noqa: E402
-from javrel import trim  # noqa: E402
+from javrel import sprb, trim  # noqa: E402
 
-TABLE = trim.load_table(ROOT / "javrel" / "code_table.csv")
+# f(t)/f(64) of the ideal drawn bank, as a table of the procedure
+BANK = sprb.size(40e3, 40, 1.5, 4)
+OHMS = np.array([sprb.drawn_ohms(BANK, code) for code in range(128)])
+TABLE = OHMS[64] / OHMS
 
 
 def ngspice(tmp_path, deck):
@@ -43,32 +47,50 @@ R1 a outp {resistor}
 C1 outp 0 {capacitor}
 Vn outn 0 0
 .control
-{trimsearch.corner("g0", "fc")}
-print fc
+{trimsearch.corner("found")}
+print found
 .endc
 .end
 """
     print(f"corner: R = {resistor:g} ohm, expecting {expected:.1f} Hz")
-    assert ngspice(tmp_path, deck)["fc"] == pytest.approx(expected, rel=3e-3)
+    assert ngspice(tmp_path, deck)["found"] == pytest.approx(expected, rel=3e-3)
+
+
+def test_corner_stops_the_deck_without_a_fall(tmp_path):
+    deck = f"""flat
+Vin a 0 dc 0 ac 1
+R1 a outp 1k
+R2 outp 0 1k
+Vn outn 0 0
+.control
+{trimsearch.corner("found")}
+echo "after = 1"
+.endc
+.end
+"""
+    path = tmp_path / "flat.spice"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert "after = 1" not in done.stdout
+    assert "failed!" in done.stdout + done.stderr
 
 
 TRIM_WORD = """search
-.param tc2=0 tc1=1 tc0=1 tf4=0 tf3=0 tf2=0 tf1=0 tf0=0
-Vc2 c2 0 {tc2}
-Vc1 c1 0 {tc1}
-Vc0 c0 0 {tc0}
-Vf4 f4 0 {tf4}
-Vf3 f3 0 {tf3}
-Vf2 f2 0 {tf2}
-Vf1 f1 0 {tf1}
-Vf0 f0 0 {tf0}
+Vc2 c2 0 0
+Vc1 c1 0 1
+Vc0 c0 0 1
+Vf4 f4 0 0
+Vf3 f3 0 0
+Vf2 f2 0 0
+Vf1 f1 0 0
+Vf0 f0 0 0
 R0 c2 0 1k
 .control
 let fmid = FMID
 SEARCH
 print code clamped
+let trim_level = 1
 PROGRAM
-reset
 op
 print v(c2) v(c1) v(c0) v(f4) v(f3) v(f2) v(f1) v(f0)
 .endc
@@ -84,7 +106,9 @@ def pick(tmp_path, fmid):
 # Nearest code, and the same answer as the trim procedure
 @pytest.mark.parametrize("code", [0, 5, 31, 32, 63, 64, 95, 96, 97, 127])
 def test_search_hits_table_entries(tmp_path, code):
-    fmid = TABLE[code] * trimsearch.F_TARGET
+    # A die exactly at either end of the table is a tie with clamping, so it is moved inside by 1 ppm
+    inside = {0: 1 + 1e-6, 127: 1 - 1e-6}.get(code, 1)
+    fmid = trimsearch.F_TARGET / (TABLE[code] * inside)
     found = pick(tmp_path, fmid)
     print(f"search: f_mid = {fmid:.0f} Hz gives code {found['code']:.0f}")
     assert found["code"] == code
@@ -95,7 +119,7 @@ def test_search_hits_table_entries(tmp_path, code):
 def test_search_between_entries_takes_nearest(tmp_path):
     for low, high in ((40, 41), (41, 40)):
         nearer_low = TABLE[low] + 0.2 * (TABLE[high] - TABLE[low])
-        assert pick(tmp_path, nearer_low * trimsearch.F_TARGET)["code"] == low
+        assert pick(tmp_path, trimsearch.F_TARGET / nearer_low)["code"] == low
 
 
 @pytest.mark.parametrize("fmid, code", [(800e3, 0), (200e3, 127)])
@@ -109,28 +133,10 @@ def test_search_clamps_beyond_either_end(tmp_path, fmid, code):
 @pytest.mark.parametrize("code, word", [
     (64, "011" "00000"), (97, "111" "00001"), (45, "001" "01101"), (0, "000" "00000"), (127, "111" "11111")])
 def test_program_sets_the_word(tmp_path, code, word):
-    fmid = TABLE[code] * trimsearch.F_TARGET
+    fmid = trimsearch.F_TARGET / TABLE[code]
     found = pick(tmp_path, fmid)
     pins = ["c2", "c1", "c0", "f4", "f3", "f2", "f1", "f0"]
     assert "".join(str(round(found[f"v({pin})"])) for pin in pins) == word
-
-
-# Third harmonic of a known signal, in both orders of size
-@pytest.mark.parametrize("third", [5e-3, 5e-5])
-def test_harmonics_of_known_signal(tmp_path, third):
-    expected = 20 * math.log10(third / 0.5)
-    deck = f"""harmonics
-Bdm dm 0 V = 0.5*sin(314159.2653589793*time) + {third}*sin(942477.7960769379*time + 0.7)
-{trimsearch.products(50e3)}
-.control
-tran 10n 60u 0 10n
-{trimsearch.harmonics("40u", "60u")}
-print hd3_dbc
-.endc
-.end
-"""
-    print(f"harmonics: third of {third:g} V on 0.5 V, expecting {expected:.1f} dBc")
-    assert ngspice(tmp_path, deck)["hd3_dbc"] == pytest.approx(expected, abs=0.1)
 
 
 # A deck that can't run must fail the bench
@@ -139,6 +145,7 @@ def test_run_fails_on_missing_header(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "missing_header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing_cells.spice"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     with pytest.raises(SystemExit) as raised:
-        trimsearch.run("broken", "Vsp sp 0 0\nVsn sn 0 0", "op")
+        trimsearch.simulate("broken", trimsearch.deck("broken", "Vsp sp cmin 0\nVsn sn cmin 0", "op"))
     assert raised.value.code not in (0, None)

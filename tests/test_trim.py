@@ -11,7 +11,23 @@ from javrel import sprb, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-TABLE = CASES / "trim_table.csv"
+
+
+def ideal_corners():
+    """Corner against code for the ideal drawn bank, f(t) proportional to 1/R(t), 475 kHz at mid code."""
+    bank = sprb.size(40e3, 40, 1.5, 4)
+    ohms = np.array([sprb.drawn_ohms(bank, code) for code in range(128)])
+    return 475e3 * ohms[64] / ohms
+
+
+@pytest.fixture(scope="module")
+def table_path(tmp_path_factory):
+    """The ideal table, written through the same log format that bench/table.py prints."""
+    folder = tmp_path_factory.mktemp("table")
+    log = folder / "rows.log"
+    log.write_text("".join(f"row {code} {corner:.3f}\n" for code, corner in enumerate(ideal_corners())))
+    trim.table_from_log(log, folder / "table.csv")
+    return folder / "table.csv"
 
 
 def read_cases():
@@ -27,8 +43,8 @@ def run_tool(*args):
 # Cases
 
 @pytest.mark.parametrize("fmid, code, clamped", read_cases())
-def test_pick_code(fmid, code, clamped):
-    table = trim.load_table(TABLE)
+def test_pick_code(table_path, fmid, code, clamped):
+    table = trim.load_table(table_path)
     picked = trim.pick_code(fmid, table)
     print(f"f_mid {fmid:g} Hz: code {picked[0]}, clamped {picked[1]}")
     assert picked == (code, clamped)
@@ -40,32 +56,32 @@ def test_cases_reach_both_ends():
     assert (127, True) in [(code, clamped) for _, code, clamped in cases]
 
 
-def test_pick_code_either_order():
-    table = trim.load_table(TABLE)[::-1]
-    assert trim.pick_code(377.0e3, table) == (127 - 100, False)
-    assert trim.pick_code(377.4e3, table) == (127 - 99, False)
+def test_pick_code_either_order(table_path):
+    table = trim.load_table(table_path)[::-1]
+    assert trim.pick_code(376.6e3, table) == (127 - 100, False)
+    assert trim.pick_code(377.0e3, table) == (127 - 99, False)
     assert trim.pick_code(800e3, table) == (127, True)
     assert trim.pick_code(250e3, table) == (0, True)
 
 
 @pytest.mark.parametrize("fmid", [0, -475e3, float("nan")])
-def test_pick_code_rejects(fmid):
+def test_pick_code_rejects(table_path, fmid):
     with pytest.raises(ValueError):
-        trim.pick_code(fmid, trim.load_table(TABLE))
+        trim.pick_code(fmid, trim.load_table(table_path))
 
 
-def test_cli():
-    done = run_tool("--fmid", "475e3", "--table", str(TABLE))
+def test_cli(table_path):
+    done = run_tool("--fmid", "475e3", "--table", str(table_path))
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines() == ["code = 68", "trim_coarse = 011, trim_fine = 00100", "clamped = no"]
-    done = run_tool("--fmid", "250e3", "--table", str(TABLE))
+    done = run_tool("--fmid", "250e3", "--table", str(table_path))
     assert done.stdout.splitlines()[-1] == "clamped = yes"
 
 
 # Missing or garbled tables
 
-def garble(tmp_path, change):
-    lines = TABLE.read_text().splitlines()
+def garble(tmp_path, table_path, change):
+    lines = table_path.read_text().splitlines()
     lines = change(lines)
     path = tmp_path / "table.csv"
     path.write_text("\n".join(lines) + "\n")
@@ -77,18 +93,19 @@ GARBLED = {
     "no column names": lambda lines: lines[:1] + lines[2:],
     "row missing": lambda lines: lines[:50] + lines[51:],
     "row repeated": lambda lines: lines[:50] + [lines[49]] + lines[51:],
-    "text in a row": lambda lines: lines[:20] + ["18,abc,1.2"] + lines[21:],
-    "short row": lambda lines: lines[:20] + ["18,55000.0"] + lines[21:],
+    "text in a row": lambda lines: lines[:20] + ["18,abc,0.8"] + lines[21:],
+    "short row": lambda lines: lines[:20] + ["18,380000.0"] + lines[21:],
     "extra field": lambda lines: lines[:20] + [lines[20] + ",1"] + lines[21:],
     "ratio off": lambda lines: lines[:20] + [lines[20].rsplit(",", 1)[0] + ",1.5"] + lines[21:],
-    "zero ohms": lambda lines: lines[:20] + ["18,0,0"] + lines[21:],
+    "zero corner": lambda lines: lines[:20] + ["18,0,0"] + lines[21:],
+    "reversed": lambda lines: lines[:2] + [f"{code},{row.split(',', 1)[1]}" for code, row in enumerate(lines[:1:-1])],
     "empty": lambda lines: [],
 }
 
 
 @pytest.mark.parametrize("name", GARBLED)
-def test_garbled_table_fails(tmp_path, name):
-    path = garble(tmp_path, GARBLED[name])
+def test_garbled_table_fails(tmp_path, table_path, name):
+    path = garble(tmp_path, table_path, GARBLED[name])
     with pytest.raises(trim.TableError):
         trim.load_table(path)
     done = run_tool("--fmid", "475e3", "--table", str(path))
@@ -105,28 +122,31 @@ def test_missing_table_fails(tmp_path):
 # Table writer
 
 def test_table_from_log(tmp_path):
-    ohms = [sprb.drawn_ohms(sprb.size(40e3, 40, 1.5, 4), code) for code in range(128)]
+    corners = ideal_corners()
     log = tmp_path / "run.log"
-    log.write_text("ngspice noise\n" + "".join(f"row {code} {value:.2f}\n" for code, value in enumerate(ohms)))
+    log.write_text("ngspice noise\n" + "".join(f"row {code} {value:.3f}\n" for code, value in enumerate(corners)))
     trim.table_from_log(log, tmp_path / "table.csv")
     ratio = trim.load_table(tmp_path / "table.csv")
-    assert ratio[64] == 1.0 and ratio[0] == pytest.approx(ohms[0] / ohms[64], rel=1e-5)
+    assert ratio[64] == 1.0 and ratio[0] == pytest.approx(corners[0] / corners[64], rel=1e-5)
 
-    # A log with a code missing or a failed point must not give a table
-    log.write_text("".join(f"row {code} {value:.2f}\n" for code, value in enumerate(ohms) if code != 7))
-    with pytest.raises(trim.TableError):
-        trim.table_from_log(log, tmp_path / "bad.csv")
-    log.write_text("".join(f"row {code} {0 if code == 7 else value:.2f}\n" for code, value in enumerate(ohms)))
-    with pytest.raises(trim.TableError):
-        trim.table_from_log(log, tmp_path / "bad.csv")
+    # A log with a code missing, repeated, failed or garbled must not give a table
+    broken = {
+        "missing": [(code, f"{value:.3f}") for code, value in enumerate(corners) if code != 7],
+        "repeated": [(code, f"{value:.3f}") for code, value in enumerate(corners)] + [(7, "1e5")],
+        "zero": [(code, "0" if code == 7 else f"{value:.3f}") for code, value in enumerate(corners)],
+        "garbled": [(code, "4.1e5x" if code == 7 else f"{value:.3f}") for code, value in enumerate(corners)],
+    }
+    for name, rows in broken.items():
+        log.write_text("".join(f"row {code} {value}\n" for code, value in rows))
+        with pytest.raises(trim.TableError):
+            trim.table_from_log(log, tmp_path / f"{name}.csv")
 
 
 # Committed table against the drawn bank
 
 def test_committed_table_follows_the_bank():
     table = trim.load_table()
-    bank = sprb.size(40e3, 40, 1.5, 4)
-    drawn = np.array([sprb.drawn_ohms(bank, code) for code in range(128)])
-    error = table / (drawn / drawn[64]) - 1
+    ideal = ideal_corners() / ideal_corners()[64]
+    error = table / ideal - 1
     print(f"worst ratio error against the ideal drawn bank: {100 * np.abs(error).max():.3f} %")
     assert np.abs(error).max() < 0.005
