@@ -65,11 +65,15 @@ proc draw_c1pair {} {
     set top_hy [expr {$capm_hy - 0.195}]
     set strip_x0 [expr {$plate_hx - 0.5}]
 
+    # Origin of the first unit, so that the cell starts at (0, 0)
+    set ox $plate_hx
+    set oy [expr {$capm_hy + $capm_clear + 2 * $bus_w + 0.5}]
+
     # Place the units, dummies in the outer ring
     for {set k 0} {$k < $cols} {incr k} {
         for {set r 0} {$r < $rows} {incr r} {
-            set x [expr {$k * $pitch_x}]
-            set y [expr {$r * $pitch_y}]
+            set x [expr {$ox + $k * $pitch_x}]
+            set y [expr {$oy + $r * $pitch_y}]
             set dummy [expr {$k == 0 || $k == $cols - 1 || $r == 0 || $r == $rows - 1}]
             if {$dummy} {
                 set name cdummy_${k}_$r
@@ -90,21 +94,21 @@ proc draw_c1pair {} {
     }
 
     # Join each column's bottom plates into one metal3 strip
-    set y_low [expr {-$plate_hy}]
-    set y_high [expr {($rows - 1) * $pitch_y + $plate_hy}]
+    set y_low [expr {$oy - $plate_hy}]
+    set y_high [expr {$oy + ($rows - 1) * $pitch_y + $plate_hy}]
     for {set k 0} {$k < $cols} {incr k} {
-        set x [expr {$k * $pitch_x}]
+        set x [expr {$ox + $k * $pitch_x}]
         cint_paint m3 [expr {$x - $plate_hx}] $y_low [expr {$x + $plate_hx}] $y_high
     }
 
     # Buses: bp and tn below the array, bn and tp above
-    set x_left [expr {-$plate_hx}]
-    set x_right [expr {($cols - 1) * $pitch_x + $plate_hx}]
-    set bp_y1 [expr {-$capm_hy - $capm_clear}]
+    set x_left 0
+    set x_right [expr {$ox + ($cols - 1) * $pitch_x + $plate_hx}]
+    set bp_y1 [expr {$oy - $capm_hy - $capm_clear}]
     set bp_y0 [expr {$bp_y1 - $bus_w}]
     set tn_y1 [expr {$bp_y0 - 0.5}]
     set tn_y0 [expr {$tn_y1 - $bus_w}]
-    set top_capm [expr {($rows - 1) * $pitch_y + $capm_hy}]
+    set top_capm [expr {$oy + ($rows - 1) * $pitch_y + $capm_hy}]
     set bn_y0 [expr {$top_capm + $capm_clear}]
     set bn_y1 [expr {$bn_y0 + $bus_w}]
     set tp_y0 [expr {$bn_y1 + 0.5}]
@@ -115,22 +119,22 @@ proc draw_c1pair {} {
     cint_port tp m3 $x_left $tp_y0 $x_right $tp_y1
 
     # Tie the side dummy columns to the bottom plate of their neighbour
-    cint_paint m3 $x_left $bp_y1 $plate_hx $y_low
-    set x [expr {($cols - 1) * $pitch_x}]
+    cint_paint m3 $x_left $bp_y1 [expr {$ox + $plate_hx}] $y_low
+    set x [expr {$ox + ($cols - 1) * $pitch_x}]
     cint_paint m3 [expr {$x - $plate_hx}] $y_high [expr {$x + $plate_hx}] $bn_y0
 
     # Route every core column: bottom plate on metal3, top plate by a metal4 spine on its left
     for {set k 1} {$k < $cols - 1} {incr k} {
-        set x [expr {$k * $pitch_x}]
+        set x [expr {$ox + $k * $pitch_x}]
         set cap [lindex $pattern [expr {$k - 1}]]
         set spine_x1 [expr {$x + $top_x0 - 0.45}]
         set spine_x0 [expr {$spine_x1 - $spine_w}]
         for {set r 1} {$r < $rows - 1} {incr r} {
-            set y [expr {$r * $pitch_y}]
+            set y [expr {$oy + $r * $pitch_y}]
             cint_paint m4 $spine_x0 [expr {$y - $top_hy}] [expr {$x + $top_x0 + 0.5}] [expr {$y + $top_hy}]
         }
-        set first [expr {$pitch_y - $top_hy}]
-        set last [expr {($rows - 2) * $pitch_y + $top_hy}]
+        set first [expr {$oy + $pitch_y - $top_hy}]
+        set last [expr {$oy + ($rows - 2) * $pitch_y + $top_hy}]
         if {$cap eq "A"} {
             # A: bottom plate down to bp, top plate up to tp
             cint_paint m3 [expr {$x - $plate_hx}] $bp_y1 [expr {$x + $plate_hx}] $y_low
@@ -147,4 +151,5 @@ proc draw_c1pair {} {
     }
     select clear
     units {*}$saved_units
+    return [list $x_right $tp_y1]
 }
