@@ -1,6 +1,7 @@
 * Integrating capacitors
 
 * One capacitor of 16 equal cap_mim_m3_1 units
+* Port top is the MIM's c0 (the metal4 top plate), bot its metal3 bottom plate.
 * The unit is sized per capacitor from 2.0 fF/um2 and 0.15 fF/um of edge, the
 * values that the kit's model gives for 20 um and 30 um squares at tt.
 .subckt cint top bot w=20

@@ -16,16 +16,33 @@ Xa1n an1 vgp trim_coarse[2] trim_coarse[1] trim_coarse[0] trim_fine[4] trim_fine
 Xa2p ap2 vgn trim_coarse[2] trim_coarse[1] trim_coarse[0] trim_fine[4] trim_fine[3] trim_fine[2] trim_fine[1] trim_fine[0] vdd vss sprb
 Xa2n an2 vgp trim_coarse[2] trim_coarse[1] trim_coarse[0] trim_fine[4] trim_fine[3] trim_fine[2] trim_fine[1] trim_fine[0] vdd vss sprb
 
-* Capacitor pair, 16 units of w x w um per side
-XCp outp vgn cint w={w}
-XCn outn vgp cint w={w}
+* Capacitor pair, 16 units of w x w um per side, top plate on the virtual ground
+XCp vgn platep cint w={w}
+XCn vgp platen cint w={w}
+
+* Phase-lead resistors, bottom plate to output
+* The op-amp's finite bandwidth lags each integrator by f/(beta GBW), and the
+* banks' own capacitance delays their current by about 1.7 ns at mid code.
+* Rz C = 1/(2 pi GBW beta) + 1.7 ns cancels both: 6.8 ns for GBW = 34 MHz and
+* the high-frequency feedback factor beta = C/(C + Cvg) of 0.89 to 0.94 (loops
+* bench, mid code). The 2.85 um res_high_po is 143 Ohm + 114 Ohm/um at tt, so
+* l = (6.8 ns/C - 143)/114 gives 2.38 um (415 Ohm) for C2, 3.57 um (550 Ohm)
+* for C3 and 5.32 um (749 Ohm) for C4.
+XRzp platep outp vss sky130_fd_pr__res_high_po_2p85 l={(6.8e-9/(16*(2.0e-15*w*w + 0.6e-15*w)) - 143)/114}
+XRzn platen outn vss sky130_fd_pr__res_high_po_2p85 l={(6.8e-9/(16*(2.0e-15*w*w + 0.6e-15*w)) - 143)/114}
 
 * Estimated wire loads until the core is drawn
 * 40 fF on each virtual ground, 120 fF on each output (runs to two other
-* integrators), 5 fF on cmo-cmc.
+* integrators), 5 fF on cmo-cmc. The kit's MIM model has no bottom-plate
+* capacitance: 16 metal3 plates of (w + 0.28) um square (0.14 um around the
+* MIM) over field oxide give 12.4 aF/um2 and 41 aF/um of edge (the kit's Magic
+* extraction values), so
+* 163 fF for C2, 130 fF for C3 and 102 fF for C4.
 Cwvgp vgp vss 40f
 Cwvgn vgn vss 40f
 Cwop outp vss 120f
 Cwon outn vss 120f
 Cwcm cm vss 5f
+Cwbp platep vss {16*(12.4e-18*(w + 0.28)*(w + 0.28) + 41e-18*4*(w + 0.28))}
+Cwbn platen vss {16*(12.4e-18*(w + 0.28)*(w + 0.28) + 41e-18*4*(w + 0.28))}
 .ends
