@@ -23,11 +23,11 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  -o ../build/xschem -N $*.spice $*.sch >/dev/null 2>&1 || true
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* for $*.sch"; rm -f $@; exit 1; }
 
-function: netlists
-	signoff sim signoff/javrel.toml function --corner tt
+function: netlists layout
+	signoff sim signoff/javrel.toml function --corner tt --samples 0
 
 # Tests, every sign-off configuration, and the open items
-check: netlists
+check: netlists layout
 	python3 -m pytest -q tests
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; \

@@ -61,6 +61,10 @@ let trim_level = {vdd}
 option temp = {temp}"""
 
 
+# The cells that signoff supplies come before javrel.spice, whose includes bring
+# the schematic copies of the same cells again. ngspice keeps the first
+# definition of a subcircuit, so the supplied ones, the extracted integ_in
+# among them, are the ones simulated (tests/test_benches.py checks this).
 DECK = """Javrel {name} bench
 .include "{header}"
 .include "{netlist}"

@@ -43,16 +43,5 @@ XC1n vgp platen cint1
 XRzp platep outp vss sky130_fd_pr__res_high_po_2p85 l=3.37
 XRzn platen outn vss sky130_fd_pr__res_high_po_2p85 l=3.37
 
-* Estimated wire loads until the core is drawn
-* 40 fF on each virtual ground (about 150 um of metal to eight banks and C1),
-* 120 fF on each output (about 450 um to INT2 and the own bank), 5 fF on cmo-cmc.
-* 136 fF on each C1 bottom plate, which the kit's MIM model lacks: 16 metal3
-* plates of 20.36 um square over field oxide at 12.4 aF/um2 and 41 aF/um of edge.
-Cwvgp vgp vss 40f
-Cwvgn vgn vss 40f
-Cwop outp vss 120f
-Cwon outn vss 120f
-Cwcm cmc vss 5f
-Cwbp platep vss 136f
-Cwbn platen vss 136f
+* No wire loads here: the cell is drawn, and its extraction gives them.
 .ends

@@ -149,3 +149,24 @@ def test_run_fails_on_missing_header(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as raised:
         trimsearch.simulate("broken", trimsearch.deck("broken", "Vsp sp cmin 0\nVsn sn cmin 0", "op"))
     assert raised.value.code not in (0, None)
+
+
+# The command benches rely on ngspice keeping the first of two subcircuits of one name
+def test_first_subcircuit_definition_wins(tmp_path):
+    deck = """two definitions
+.subckt part a b
+R1 a b 1k
+.ends
+.subckt part a b
+R1 a b 2k
+.ends
+V1 x 0 1
+X1 x 0 part
+.control
+op
+let current_ma = -i(v1)*1e3
+print current_ma
+.endc
+.end
+"""
+    assert ngspice(tmp_path, deck)["current_ma"] == pytest.approx(1.0, rel=1e-6)
