@@ -78,7 +78,7 @@ proc sprb_probe {layer {half all}} {
     return $um
 }
 
-# Generate a transistor with its guard ring once, and measure it about its centre
+# Generate an NMOS with its guard ring once, and measure it about its centre
 proc sprb_device {dev w l nf} {
     global sprb_devices
     set key [list $dev $w $l $nf]
@@ -90,6 +90,11 @@ proc sprb_device {dev w l nf} {
     dict set p l $l
     dict set p nf $nf
     dict set p guard 1
+
+    # Contact the gates at the bottom only where their pads pass the metal1 area
+    # rule alone. The trim lines are static, and the bare top edge lets the channel
+    # above overlap the device.
+    if {$l >= 0.26} {dict set p topc 0}
     box values 0 0 0 0
     magic::gencell sky130::$dev sprb_probe_inst {*}$p
     set cell [instance list celldef sprb_probe_inst]
@@ -97,39 +102,34 @@ proc sprb_device {dev w l nf} {
     delete
     select clear
 
+    # Thin and thick oxide devices paint different types
     load $cell
-    set pmos [string match *pfet* $dev]
-    if {$pmos} {
-        set contacts [sprb_probe pdiffc]
-        set ring [sprb_probe nsubdiffcont]
-        set well [sprb_probe nwell]
-    } else {
-        set contacts [sprb_probe ndiffc]
-        set ring [sprb_probe psubdiffcont]
-        set well {}
+    set contacts [sprb_probe ndiffc]
+    set ring [sprb_probe psubdiffcont]
+    set ring_diff [sprb_probe psubdiff]
+    if {![llength $contacts]} {
+        set contacts [sprb_probe mvndiffc]
+        set ring [sprb_probe mvpsubdiffcont]
+        set ring_diff [sprb_probe mvpsubdiff]
     }
     set top [sprb_probe polycont top]
     set bottom [sprb_probe polycont bottom]
+    set metal [sprb_probe m1]
     load $here
 
     # Stripes are the source/drain contact columns, nf + 1 of them
     set first [expr {[lindex $contacts 0] + 0.085}]
     set last [expr {[lindex $contacts 2] - 0.085}]
-    set info [dict create cell $cell pmos $pmos w $w l $l nf $nf \
+    set info [dict create cell $cell w $w l $l nf $nf \
         first $first pitch [expr {($last - $first) / $nf}] \
-        stripe_y [expr {[lindex $contacts 3] + 0.06}] \
-        pad_top [expr {([lindex $top 1] + [lindex $top 3]) / 2.0}] \
+        pad_top [expr {[llength $top] ? ([lindex $top 1] + [lindex $top 3]) / 2.0 : {}}] \
         pad_bottom [expr {([lindex $bottom 1] + [lindex $bottom 3]) / 2.0}] \
         ring_x [expr {[lindex $ring 2] - 0.085}] \
         ring_y [expr {[lindex $ring 3] - 0.085}] \
+        edge_x [lindex $ring_diff 2] \
+        edge_y [lindex $ring_diff 3] \
+        metal_top [lindex $metal 3] \
         alternate [expr {$nf > 1 && $l < 0.26}]]
-    if {$pmos} {
-        dict set info well_x [lindex $well 2]
-        dict set info well_y [lindex $well 3]
-    } else {
-        dict set info well_x 0
-        dict set info well_y 0
-    }
     set sprb_devices($key) $info
     return $info
 }
@@ -152,32 +152,34 @@ proc sprb_gate {info cx g} {
     return [expr {$cx + [dict get $info first] + ($g + 0.5) * [dict get $info pitch]}]
 }
 
-# Bar the gate pads on metal1 and return the y of the bottom bar. Both rows of pads
-# get a bar, as a lone pad is under the minimum metal1 area; alternating pads are
-# joined on the given side.
+# Bar the gate pads on metal1 and return the y of the bottom bar. Where the gates have
+# pads at both ends, both rows get a bar, as a lone pad of a short gate is under the
+# minimum metal1 area, and alternating pads are joined on the given side.
 proc sprb_gate_bars {info cx cy x_from x_to join_side} {
     set nf [dict get $info nf]
     set yb [expr {$cy + [dict get $info pad_bottom]}]
-    set yt [expr {$cy + [dict get $info pad_top]}]
     set g0 [sprb_gate $info $cx 0]
     set g1 [sprb_gate $info $cx [expr {$nf - 1}]]
     set bottom [list [expr {min($g0 - 0.21, $x_from)}] [expr {max($g1 + 0.21, $x_to)}]]
-    set top [list [expr {$g0 - 0.21}] [expr {$g1 + 0.21}]]
-    if {[dict get $info alternate]} {
-        if {$nf == 2} {set top [list [expr {$g1 - 0.21}] [expr {$g1 + 0.21}]]}
-        if {$join_side eq "left"} {
-            set xj [expr {[sprb_stripe $info $cx 0] - 0.38}]
-            lset bottom 0 [expr {min([lindex $bottom 0], $xj - 0.085)}]
-            lset top 0 [expr {min([lindex $top 0], $xj - 0.085)}]
-        } else {
-            set xj [expr {[sprb_stripe $info $cx $nf] + 0.38}]
-            lset bottom 1 [expr {max([lindex $bottom 1], $xj + 0.085)}]
-            lset top 1 [expr {max([lindex $top 1], $xj + 0.085)}]
+    if {[dict get $info pad_top] ne {}} {
+        set yt [expr {$cy + [dict get $info pad_top]}]
+        set top [list [expr {$g0 - 0.21}] [expr {$g1 + 0.21}]]
+        if {[dict get $info alternate]} {
+            if {$nf == 2} {set top [list [expr {$g1 - 0.21}] [expr {$g1 + 0.21}]]}
+            if {$join_side eq "left"} {
+                set xj [expr {[sprb_stripe $info $cx 0] - 0.38}]
+                lset bottom 0 [expr {min([lindex $bottom 0], $xj - 0.085)}]
+                lset top 0 [expr {min([lindex $top 0], $xj - 0.085)}]
+            } else {
+                set xj [expr {[sprb_stripe $info $cx $nf] + 0.38}]
+                lset bottom 1 [expr {max([lindex $bottom 1], $xj + 0.085)}]
+                lset top 1 [expr {max([lindex $top 1], $xj + 0.085)}]
+            }
+            sprb_paint m1 [expr {$xj - 0.085}] [expr {$yb - 0.115}] [expr {$xj + 0.085}] [expr {$yt + 0.115}]
         }
-        sprb_paint m1 [expr {$xj - 0.085}] [expr {$yb - 0.115}] [expr {$xj + 0.085}] [expr {$yt + 0.115}]
+        sprb_paint m1 [lindex $top 0] [expr {$yt - 0.13}] [lindex $top 1] [expr {$yt + 0.13}]
     }
     sprb_paint m1 [lindex $bottom 0] [expr {$yb - 0.13}] [lindex $bottom 1] [expr {$yb + 0.13}]
-    sprb_paint m1 [lindex $top 0] [expr {$yt - 0.13}] [lindex $top 1] [expr {$yt + 0.13}]
     return $yb
 }
 
@@ -204,34 +206,53 @@ proc sprb_ring_side {side fixed a b} {
     }
 }
 
+# Metal3 lines of a placed switch as {x y0 y1}: trim line, drain link, source link
+proc sprb_lines {s trim_y} {
+    set info [dict get $s info]
+    set cx [dict get $s cx]
+    set cy [dict get $s cy]
+    set d [dict get $s strap]
+    set gate [expr {$cy + [dict get $info pad_bottom] - 0.45 + 0.165}]
+    return [list \
+        [list [expr {$cx + [dict get $s off_trim]}] [expr {$trim_y - 0.165}] $gate] \
+        [list [expr {$cx + [dict get $s off_drain]}] [expr {$cy - $d - 0.165}] 1e9] \
+        [list [expr {$cx + [dict get $s off_source]}] [expr {$cy + $d - 0.165}] 1e9]]
+}
+
+# True if no line of one set comes within pitch of a line of the other that it
+# overlaps in height, counting the metal3 spacing
+proc sprb_clear {mine others pitch} {
+    foreach a $mine {
+        lassign $a xa a0 a1
+        foreach b $others {
+            lassign $b xb b0 b1
+            if {abs($xa - $xb) < $pitch && $a0 < $b1 + 0.3 && $b0 < $a1 + 0.3} {return 0}
+        }
+    }
+    return 1
+}
+
 proc draw_sprb {} {
-    # Coarse switches: device, finger width, length and fingers of each half.
-    # An empty PMOS entry leaves the PMOS and its inverter out.
-    set coarse_n {sky130_fd_pr__nfet_01v8_lvt 20 0.15 12}
-    set coarse_p {sky130_fd_pr__pfet_01v8_lvt 8 0.35 3}
-
-    # Fine switches, 0 to 4, in the same form
-    set fine_n {
-        {sky130_fd_pr__nfet_01v8_lvt 1.5 0.15 1}
-        {sky130_fd_pr__nfet_01v8_lvt 3 0.15 1}
-        {sky130_fd_pr__nfet_01v8_lvt 6 0.15 1}
-        {sky130_fd_pr__nfet_01v8_lvt 12 0.15 1}
-        {sky130_fd_pr__nfet_01v8_lvt 12 0.15 2}
+    # Switches: device, then finger width, length and fingers of each. The coarse
+    # switches keep 12 fingers, the fewest that hold their drain and source areas to
+    # the schematic's. Fine fingers stay at 2 um or less so that the fine row is
+    # lower than the coarse one.
+    set switch_device sky130_fd_pr__nfet_03v3_nvt
+    set coarse_switch {4 0.5 12}
+    set fine_switches {
+        {1.5 0.5 1}
+        {1.5 0.5 2}
+        {2 0.5 3}
+        {2 0.5 6}
+        {2 0.5 12}
     }
-    set fine_p {
-        {sky130_fd_pr__pfet_01v8_lvt 2 0.35 1}
-        {sky130_fd_pr__pfet_01v8_lvt 4 0.35 1}
-        {sky130_fd_pr__pfet_01v8_lvt 8 0.35 1}
-        {sky130_fd_pr__pfet_01v8_lvt 16 0.35 1}
-        {sky130_fd_pr__pfet_01v8_lvt 16 0.35 2}
-    }
-    set inverter_n {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
-    set inverter_p {sky130_fd_pr__pfet_01v8 0.84 0.15 1}
 
-    # Unit resistor array: 34 active columns of 10 units and a dummy column at each end
+    # Unit resistor array: 34 active columns of 10 units, a dummy column at each end
+    # and, with dummy_rows set, a dummy row at the top and bottom
     set unit_l 3.13
     set rows 10
     set cols 36
+    set dummy_rows 0
 
     # Start from an empty cell, as a copy on disk may be loaded
     load sprb
@@ -241,22 +262,21 @@ proc draw_sprb {} {
     set saved_units [units]
     units internal
 
-    # Measure the devices
-    set inv_n [sprb_device {*}$inverter_n]
-    set inv_p [sprb_device {*}$inverter_p]
+    # Measure the switches: drain on the odd stripes, source on the even ones
     set slices {}
-    for {set i 0} {$i < 3} {incr i} {
-        set p {}
-        if {[llength $coarse_p]} {set p [sprb_device {*}$coarse_p]}
-        lappend slices [dict create name c$i n [sprb_device {*}$coarse_n] p $p \
-            trim trim_coarse\[$i\] nets [lindex {{b n1} {n1 n2} {n2 x}} $i]]
+    set info [sprb_device $switch_device {*}$coarse_switch]
+    foreach i {0 1 2} drain {b n1 n2} source {n1 n2 x} {
+        lappend slices [dict create name c$i info $info row 0 trim trim_coarse\[$i\] \
+            drain $drain source $source]
     }
-    for {set i 0} {$i < 5} {incr i} {
-        lappend slices [dict create name f$i n [sprb_device {*}[lindex $fine_n $i]] \
-            p [sprb_device {*}[lindex $fine_p $i]] trim trim_fine\[$i\] nets [list x p$i]]
+    foreach i {0 1 2 3 4} size $fine_switches {
+        set info [sprb_device $switch_device {*}$size]
+        lappend slices [dict create name f$i info $info row 1 trim trim_fine\[$i\] \
+            drain x source p$i]
     }
 
-    # Bus along the bottom edge: vss, the eight trim lines, vdd
+    # Bus along the bottom edge: vss, the eight trim lines, vdd. No device uses vdd any
+    # more, so it only passes through to the banks beside.
     set trim_names {trim_coarse[2] trim_coarse[1] trim_coarse[0] trim_fine[4] trim_fine[3] \
         trim_fine[2] trim_fine[1] trim_fine[0]}
     set vss_bus {0.0 1.0}
@@ -267,65 +287,33 @@ proc draw_sprb {} {
         set y [expr {$y + 0.6}]
     }
 
-    # Rows of the strip: inverter PMOS on vdd, inverter NMOS, vss rail, switch NMOS, switch PMOS
-    set inv_p_ry [dict get $inv_p ring_y]
-    set inv_n_ry [dict get $inv_n ring_y]
-    set vdd_rail 6.6
-    set inv_p_y [expr {$vdd_rail + $inv_p_ry}]
-    set inv_n_y [expr {$inv_p_y + $inv_p_ry + 0.8 + $inv_n_ry}]
-    set inv_mid [expr {$inv_p_y + $inv_p_ry + 0.4}]
-    set vss_rail0 [expr {$inv_n_y + $inv_n_ry}]
-    set vss_rail1 [expr {$vss_rail0 + 0.6}]
-    set p_top 0
-    foreach s $slices {
-        set n [dict get $s n]
-        set top [expr {$vss_rail1 + 2 * [dict get $n ring_y]}]
-        if {[dict size [dict get $s p]]} {
-            set top [expr {$top + 0.8 + 2 * [dict get [dict get $s p] ring_y]}]
-        }
-        set p_top [expr {max($p_top, $top)}]
-    }
-
-    # Columns of the strip, side by side. The links of A and B run on metal3 at fixed
-    # offsets from the centre, clear of the trim and inverter output lines; rings keep
-    # 0.3 um apart, and wells of different nets 1.27 um.
-    set link_a 1.22
-    set link_b 0.84
-    set prev {}
+    # Metal3 lines of every switch: the trim line from the bus up to its gate bar, and
+    # the links of drain and source from their straps up to the channel. The links sit
+    # over the first and the last stripe, so that neighbours in a row meet near their
+    # shared node. The rings keep 0.6 um from the cell's sides so that the thick-oxide
+    # layer of two banks side by side stays 0.7 um apart, and the lines keep clear of
+    # the vss straps there.
+    set line_pitch 0.7
+    set ring_gap 0.3
+    set margin 0.6
+    set line_margin 1.5
     set index 0
     foreach s $slices {
-        set n [dict get $s n]
-        set p [dict get $s p]
-        set ext [expr {max([dict get $n ring_x], [dict get $inv_n ring_x], [dict get $inv_p ring_x]) + 0.085}]
-        set well 0
-        if {[dict size $p]} {
-            set ext [expr {max($ext, [dict get $p ring_x] + 0.085)}]
-            set well [dict get $p well_x]
-        }
-        if {[llength $prev]} {
-            lassign $prev px pext pwell pnet
-            set cx [expr {max($px + $pext + $ext + 0.3, $px + $link_b + 0.7 + $link_a)}]
-            if {$well > 0 && $pwell > 0 && [lindex [dict get $s nets] 0] ne $pnet} {
-                set cx [expr {max($cx, $px + $pwell + $well + 1.3)}]
-            }
-        } else {
-            set cx [expr {max(1.5 + $link_a, 0.5 + $ext)}]
-        }
-        set cx [sprb_snap $cx]
-        dict set s cx $cx
-        dict set s xa [expr {$cx - $link_a}]
-        dict set s xb [expr {$cx + $link_b}]
+        set info [dict get $s info]
+        dict set s strap [expr {min(1.5, max(0.3, [dict get $info w] / 4.0))}]
+        dict set s off_drain [dict get $info first]
+        dict set s off_source [expr {[dict get $info first] + [dict get $info nf] * [dict get $info pitch]}]
+        dict set s off_trim -0.6
         lset slices $index $s
-        set prev [list $cx $ext $well [lindex [dict get $s nets] 0]]
         incr index
     }
-    set strip_width [expr {[lindex $prev 0] + max($link_b + 1.5, [lindex $prev 1] + 0.5)}]
 
     # Generate the resistor array and measure it
+    set m [expr {$rows + 2 * $dummy_rows}]
     set p [sky130::sky130_fd_pr__res_high_po_0p69_defaults]
     dict set p l $unit_l
     dict set p nx $cols
-    dict set p m $rows
+    dict set p m $m
     dict set p roverlap 1
     dict set p guard 1
     box values 0 0 0 0
@@ -340,25 +328,122 @@ proc draw_sprb {} {
     select top cell
     set array_bb [box values]
     load sprb
-    set array_w [expr {([lindex $array_bb 2] - [lindex $array_bb 0]) / 200.0}]
+    foreach v $array_bb {lappend array_um [expr {$v / 200.0}]}
+    set array_w [expr {[lindex $array_um 2] - [lindex $array_um 0]}]
 
-    # Cell width
-    set width [expr {ceil(max($strip_width, $array_w + 0.6) * 100.0) / 100.0}]
-    set shift [expr {($width - $strip_width) / 2.0}]
+    # Rows from the bus up, the rings of a row on one baseline. The first keeps its
+    # vss rail and gate vias clear of vdd.
+    set vdd_top [lindex $vdd_bus 1]
+    set base 0
+    foreach s $slices {
+        if {[dict get $s row] != 0} continue
+        set info [dict get $s info]
+        set rail [expr {[dict get $info edge_y] - [dict get $info ring_y]}]
+        set base [expr {max($base, $vdd_top + 0.3 - $rail, \
+            $vdd_top + 0.775 - [dict get $info pad_bottom] - [dict get $info edge_y])}]
+    }
+    set row_base [list [sprb_snap $base]]
+    set row_top {0 0}
+    foreach row {0 1} {
+        foreach s $slices {
+            if {[dict get $s row] != $row} continue
+            set info [dict get $s info]
+            lset row_top $row [expr {max([lindex $row_top $row], \
+                [lindex $row_base $row] + 2 * [dict get $info edge_y])}]
+        }
+        if {$row == 0} {lappend row_base [sprb_snap [expr {[lindex $row_top 0] + $ring_gap}]]}
+    }
     set index 0
     foreach s $slices {
-        foreach key {cx xa xb} {dict set s $key [sprb_snap [expr {[dict get $s $key] + $shift}]]}
+        set info [dict get $s info]
+        dict set s cy [sprb_snap [expr {[lindex $row_base [dict get $s row]] + [dict get $info edge_y]}]]
         lset slices $index $s
         incr index
+    }
+
+    # Cell width
+    set need {0 0}
+    foreach s $slices {
+        set row [dict get $s row]
+        lset need $row [expr {[lindex $need $row] + 2 * [dict get [dict get $s info] edge_x] + $ring_gap}]
+    }
+    set width [expr {ceil(max([lindex $need 0] + 2 * $margin, [lindex $need 1] + 2 * $margin, \
+        $array_w + 0.6) * 100.0) / 100.0}]
+
+    # Coarse row from the left edge, fine row from the right with the last branch
+    # outermost. Each switch moves inwards until its lines clear those placed.
+    set placed {}
+    foreach row {0 1} {
+        if {$row == 0} {
+            set order {}
+            for {set index 0} {$index < [llength $slices]} {incr index} {lappend order $index}
+            set step 0.05
+        } else {
+            set order {}
+            for {set index [expr {[llength $slices] - 1}]} {$index >= 0} {incr index -1} {lappend order $index}
+            set step -0.05
+        }
+        set prev {}
+        foreach index $order {
+            set s [lindex $slices $index]
+            if {[dict get $s row] != $row} continue
+            set info [dict get $s info]
+            set edge [dict get $info edge_x]
+            set offs [list [dict get $s off_drain] [dict get $s off_trim] [dict get $s off_source]]
+            if {$row == 0} {
+                set cx [expr {max($margin + $edge, $line_margin - [tcl::mathfunc::min {*}$offs])}]
+                if {[llength $prev]} {set cx [expr {max($cx, $prev + $edge)}]}
+            } else {
+                set cx [expr {min($width - $margin - $edge, $width - $line_margin - [tcl::mathfunc::max {*}$offs])}]
+                if {[llength $prev]} {set cx [expr {min($cx, $prev - $edge)}]}
+            }
+            set cx [sprb_snap $cx]
+            while {1} {
+                dict set s cx $cx
+                set mine [sprb_lines $s $trim_y([dict get $s trim])]
+                if {$cx - $edge < $margin || $cx + $edge > $width - $margin \
+                        || $cx + [tcl::mathfunc::min {*}$offs] < $line_margin \
+                        || $cx + [tcl::mathfunc::max {*}$offs] > $width - $line_margin} {
+                    error "sprb: the switches of row $row do not fit in $width um"
+                }
+                if {[sprb_clear $mine $placed $line_pitch]} break
+                set cx [sprb_snap [expr {$cx + $step}]]
+            }
+            lset slices $index $s
+            lappend placed {*}$mine
+            if {$row == 0} {
+                set prev [expr {$cx + $edge + $ring_gap}]
+            } else {
+                set prev [expr {$cx - $edge - $ring_gap}]
+            }
+        }
     }
 
     # Head geometry of the 0.69 um resistor: end heads 2.16 um long, shared heads 3.97 um
     set col_x0 [expr {[lindex $heads 0] + 0.345}]
     set col_pitch [expr {([lindex $heads 2] - 0.345 - $col_x0) / ($cols - 1)}]
-    set head_lo [lindex $heads 1]
-    set head_hi [lindex $heads 3]
     set body [expr {$unit_l - 0.16}]
     set head_pitch [expr {$body + 3.97}]
+
+    # Head centres and half heights about the array's origin; the active units lie
+    # between heads o and o + rows
+    set o $dummy_rows
+    set head_rel {}
+    set head_h {}
+    lappend head_rel [expr {[lindex $heads 1] + 1.08}]
+    lappend head_h 0.95
+    for {set j 1} {$j < $m} {incr j} {
+        lappend head_rel [expr {[lindex $heads 1] + 2.16 + $body + 3.97 / 2.0 + ($j - 1) * $head_pitch}]
+        lappend head_h 1.85
+    }
+    lappend head_rel [expr {[lindex $heads 3] - 1.08}]
+    lappend head_h 0.95
+
+    set array_cx [sprb_snap [expr {$width / 2.0 - ([lindex $array_um 0] + [lindex $array_um 2]) / 2.0}]]
+    set colx {}
+    for {set i 0} {$i < $cols} {incr i} {
+        lappend colx [expr {$array_cx + $col_x0 + $i * $col_pitch}]
+    }
 
     # Columns of the array, left to right: dummy, segments 0 to 2 and the fixed part of
     # the parallel bank (1, 2), branches 0 to 3 (3 to 18, 19 to 26, 27 to 30, 31, 32),
@@ -367,24 +452,33 @@ proc draw_sprb {} {
     set drops [list b 1 y 2 p0 18 y 19 p1 26 y 27 p2 30 y 31 p3 32 p4 33 a 34]
     set runs {{1 1 2} {18 -1 16} {26 -1 8} {30 -1 4} {32 -1 2} {33 1 2}}
 
-    # Channel between the strip and the array: pins of the switch columns, the array's
-    # bottom heads and the two edge ports
-    set channel_y0 [expr {$p_top + 0.6}]
+    # Taps inside the first columns: net, column, head, offset from the head centre
+    set taps {n1 1 4 -1.0 n2 1 8 -1.0 x 2 8 1.0}
+
+    # Pins of the channel: the links of the switches, the array's bottom heads, the
+    # top of the last branch and the two edge ports
     set pins {}
     foreach s $slices {
-        lassign [dict get $s nets] net_a net_b
-        lappend pins [list $net_a [dict get $s xa] below]
-        lappend pins [list $net_b [dict get $s xb] below]
-    }
-
-    set array_x [expr {$width / 2.0}]
-    set array_cx [sprb_snap [expr {$array_x - ([lindex $array_bb 0] + [lindex $array_bb 2]) / 400.0}]]
-    set colx {}
-    for {set i 0} {$i < $cols} {incr i} {
-        lappend colx [expr {$array_cx + $col_x0 + $i * $col_pitch}]
+        set cx [dict get $s cx]
+        lappend pins [list [dict get $s source] [expr {$cx + [dict get $s off_source]}] below]
+        lappend pins [list [dict get $s drain] [expr {$cx + [dict get $s off_drain]}] below]
     }
     foreach {net col} $drops {
         lappend pins [list $net [lindex $colx $col] above]
+    }
+
+    # Each tap comes down on the nearest link of its net
+    foreach {net col j dy} $taps {
+        set best {}
+        foreach pin $pins {
+            if {[lindex $pin 0] eq $net && [lindex $pin 2] eq "below"} {
+                set x [lindex $pin 1]
+                if {![llength $best] || abs($x - [lindex $colx $col]) < abs($best - [lindex $colx $col])} {
+                    set best $x
+                }
+            }
+        }
+        set tap_x($net) $best
     }
 
     # The y node at the top of the last branch comes down on metal3 at a free x
@@ -392,13 +486,7 @@ proc draw_sprb {} {
     set y_top_x $want
     for {set step 0} {$step < 200} {incr step} {
         set x [expr {$want + (($step % 2) ? 1 : -1) * 0.05 * (($step + 1) / 2)}]
-        set free 1
-        foreach s $slices {
-            foreach key {xa xb} {
-                if {abs([dict get $s $key] - $x) < 0.7} {set free 0}
-            }
-        }
-        if {$free} {set y_top_x $x; break}
+        if {[sprb_clear [list [list $x 0 1e9]] $placed $line_pitch]} {set y_top_x $x; break}
     }
     lappend pins [list y $y_top_x above]
     lappend pins [list b 0 edge]
@@ -433,31 +521,32 @@ proc draw_sprb {} {
         set track_hi($net) $hi
     }
     set tracks [llength $track_end]
-    foreach net [array names track] {
-        set track_y($net) [expr {$channel_y0 + 0.3 + 0.6 * $track($net)}]
-    }
-    set channel_y1 [expr {$channel_y0 + 0.6 * $tracks + 0.3}]
 
-    # Array position: its guard ring sits just above the channel
-    set array_y [sprb_snap [expr {$channel_y1 + 0.3 - [lindex $array_bb 1] / 200.0}]]
-    set core_lo [expr {$array_y + $head_lo}]
-    set core_hi [expr {$array_y + $head_hi}]
+    # Channel: metal2 tracks from just above the fine row's straps and metal1 up over
+    # the array's guard ring to its bottom heads. The array's ring stays 0.45 um from
+    # the thick-oxide ring of the fine row.
+    set channel_y0 0
+    foreach s $slices {
+        if {[dict get $s row] != 1} continue
+        set info [dict get $s info]
+        set channel_y0 [expr {max($channel_y0, [dict get $s cy] + [dict get $s strap] + 0.65, \
+            [dict get $s cy] + [dict get $info metal_top] + 0.29)}]
+    }
+    set channel_y0 [sprb_snap $channel_y0]
+    set last_track [expr {$channel_y0 + 0.6 * ($tracks - 1)}]
+    set array_y [expr {max([lindex $row_top 1] + 0.45 - [lindex $ring 1], \
+        $last_track + 0.3 - [lindex $head_rel $o])}]
+    set array_y [sprb_snap $array_y]
+    foreach net [array names track] {
+        set track_y($net) [sprb_snap [expr {$channel_y0 + 0.6 * $track($net)}]]
+    }
+
+    set head_y {}
+    foreach v $head_rel {lappend head_y [expr {$array_y + $v}]}
     set ring_top [expr {$array_y + [lindex $ring 3] - 0.085}]
     set ring_left [expr {$array_cx + [lindex $ring 0] + 0.085}]
     set ring_right [expr {$array_cx + [lindex $ring 2] - 0.085}]
-    set height [expr {$array_y + [lindex $array_bb 3] / 200.0 + 0.3}]
-
-    # Head centres and their half heights
-    set head_y {}
-    set head_h {}
-    lappend head_y [expr {$core_lo + 1.08}]
-    lappend head_h 0.95
-    for {set j 1} {$j < $rows} {incr j} {
-        lappend head_y [expr {$core_lo + 2.16 + $body + 3.97 / 2.0 + ($j - 1) * $head_pitch}]
-        lappend head_h 1.85
-    }
-    lappend head_y [expr {$core_hi - 1.08}]
-    lappend head_h 0.95
+    set height [expr {ceil(($array_y + [lindex $array_um 3] + 0.3) * 100.0) / 100.0}]
 
     # Place the array
     set inst [getcell $array_cell child 0 0 parent [sprb_snap $array_cx]um [sprb_snap $array_y]um]
@@ -471,7 +560,7 @@ proc draw_sprb {} {
         for {set q 0} {$q < $n - 1} {incr q} {
             set c0 [expr {$start + $q * $dir}]
             set c1 [expr {$c0 + $dir}]
-            set j [expr {($q % 2) ? 0 : $rows}]
+            set j [expr {($q % 2) ? $o : $o + $rows}]
             set x0 [expr {min([lindex $colx $c0], [lindex $colx $c1]) - 0.295}]
             set x1 [expr {max([lindex $colx $c0], [lindex $colx $c1]) + 0.295}]
             set yc [lindex $head_y $j]
@@ -480,34 +569,46 @@ proc draw_sprb {} {
         }
     }
 
+    # Short the dummy rows onto the heads of the active units
+    if {$dummy_rows} {
+        for {set col 1} {$col < $cols - 1} {incr col} {
+            set x [lindex $colx $col]
+            sprb_paint m1 [expr {$x - 0.295}] [lindex $head_y 0] [expr {$x + 0.295}] [lindex $head_y 1]
+            sprb_paint m1 [expr {$x - 0.295}] [lindex $head_y [expr {$m - 1}]] \
+                [expr {$x + 0.295}] [lindex $head_y $m]
+        }
+    }
+
     # Fill units shorted to their node: y below the parallel part, a below the fixed part
     foreach col {2 34} {
         set x [lindex $colx $col]
-        sprb_paint m1 [expr {$x - 0.295}] [lindex $head_y 0] [expr {$x + 0.295}] [lindex $head_y 1]
+        sprb_paint m1 [expr {$x - 0.295}] [lindex $head_y $o] [expr {$x + 0.295}] \
+            [lindex $head_y [expr {$o + 1}]]
     }
 
     # Join y at the ends of the parallel part and of the largest branch
-    sprb_paint m1 [expr {[lindex $colx 2] - 0.295}] [expr {[lindex $head_y 0] - 0.85}] \
-        [expr {[lindex $colx 3] + 0.295}] [expr {[lindex $head_y 0] + 0.85}]
+    set yc [lindex $head_y $o]
+    set hh [expr {[lindex $head_h $o] - 0.1}]
+    sprb_paint m1 [expr {[lindex $colx 2] - 0.295}] [expr {$yc - $hh}] \
+        [expr {[lindex $colx 3] + 0.295}] [expr {$yc + $hh}]
 
     # Dummy columns: every head shorted and tied to the guard ring
     foreach {col ring_x} [list 0 $ring_left [expr {$cols - 1}] $ring_right] {
         set x [lindex $colx $col]
-        sprb_paint m1 [expr {$x - 0.295}] [expr {$core_lo + 0.1}] [expr {$x + 0.295}] [expr {$core_hi - 0.1}]
-        foreach j [list 0 [expr {$rows / 2}] $rows] {
+        sprb_paint m1 [expr {$x - 0.295}] [expr {[lindex $head_y 0] - 0.85}] \
+            [expr {$x + 0.295}] [expr {[lindex $head_y $m] + 0.85}]
+        foreach j [list 0 [expr {$m / 2}] $m] {
             set yc [lindex $head_y $j]
             sprb_paint m1 [expr {min($x, $ring_x)}] [expr {$yc - 0.15}] [expr {max($x, $ring_x)}] [expr {$yc + 0.15}]
             sprb_mcon $ring_x $yc v
         }
     }
 
-    # Taps n1, n2 and x inside the first columns, down on metal3 to the coarse switches
-    set taps [list n1 1 4 -1.0 [dict get [lindex $slices 0] xb] \
-                   n2 1 8 -1.0 [dict get [lindex $slices 1] xb] \
-                   x 2 8 1.0 [dict get [lindex $slices 2] xb]]
-    foreach {net col j dy target} $taps {
+    # Taps n1, n2 and x, along metal2 to the nearest link of their net
+    foreach {net col j dy} $taps {
         set x [lindex $colx $col]
-        set y [expr {[lindex $head_y $j] + $dy}]
+        set y [expr {[lindex $head_y [expr {$o + $j}]] + $dy}]
+        set target $tap_x($net)
         sprb_via1 $x $y h
         sprb_wire m2 0.3 $x $y $target $y
         sprb_via2 $target $y h
@@ -516,7 +617,7 @@ proc draw_sprb {} {
 
     # The y node at the top of the last branch
     set xj [expr {([lindex $colx 33] + [lindex $colx 34]) / 2.0}]
-    set yj [lindex $head_y $rows]
+    set yj [lindex $head_y [expr {$o + $rows}]]
     sprb_via1 $xj $yj h
     sprb_wire m2 0.3 $xj $yj $y_top_x $yj
     sprb_via2 $y_top_x $yj h
@@ -526,7 +627,7 @@ proc draw_sprb {} {
     # Drops from the bottom heads to the channel tracks
     foreach {net col} $drops {
         set x [lindex $colx $col]
-        sprb_wire m1 0.3 $x [lindex $head_y 0] $x $track_y($net)
+        sprb_wire m1 0.3 $x [lindex $head_y $o] $x $track_y($net)
         sprb_via1 $x $track_y($net) h
     }
 
@@ -536,144 +637,70 @@ proc draw_sprb {} {
             [expr {min($width, $track_hi($net) + 0.3)}] [expr {$track_y($net) + 0.15}]
     }
 
-    # Switch columns
-    set nwells {}
+    # Switches
+    set rails {}
     foreach s $slices {
+        set info [dict get $s info]
         set cx [dict get $s cx]
-        set xa [dict get $s xa]
-        set xb [dict get $s xb]
-        set n [dict get $s n]
-        set p [dict get $s p]
-        set name [dict get $s name]
-        lassign [dict get $s nets] net_a net_b
-        set x_trim [expr {$cx - 0.6}]
-        set x_comp [expr {$cx + [dict get $inv_n first] + [dict get $inv_n pitch]}]
+        set cy [dict get $s cy]
+        set xs [expr {$cx + [dict get $s off_source]}]
+        set xd [expr {$cx + [dict get $s off_drain]}]
+        set xt [expr {$cx + [dict get $s off_trim]}]
+        set source [dict get $s source]
+        set drain [dict get $s drain]
+        sprb_place $info [dict get $s name] $cx $cy
 
-        # Switch NMOS on the vss rail, straps: A above its centre, B below
-        set ny [expr {$vss_rail1 + [dict get $n ring_y]}]
-        sprb_place $n ${name}_n $cx $ny
-        set d [expr {min(1.5, max(0.3, [dict get $n w] / 4.0))}]
-        if {[dict size $p]} {set d [expr {min($d, max(0.3, [dict get $p w] / 4.0))}]}
-        sprb_strap $n $cx [expr {$ny + $d}] 0 $xa
-        sprb_strap $n $cx [expr {$ny - $d}] 1 $xb
-        sprb_via2 $xa [expr {$ny + $d}] v
-        sprb_via2 $xb [expr {$ny - $d}] v
-        set yb [sprb_gate_bars $n $cx $ny $x_trim $x_trim left]
-        sprb_via1 $x_trim $yb h
-        sprb_wire m2 0.28 $x_trim $yb $x_trim [expr {$yb - 0.45}]
-        sprb_via2 $x_trim [expr {$yb - 0.45}] v
-        sprb_ring_side h [expr {$ny - [dict get $n ring_y]}] \
-            [expr {$cx - [dict get $n ring_x] + 0.2}] [expr {$cx + [dict get $n ring_x] - 0.2}]
+        # Straps: source above the centre, drain below
+        set d [dict get $s strap]
+        sprb_strap $info $cx [expr {$cy + $d}] 0 $xs
+        sprb_strap $info $cx [expr {$cy - $d}] 1 $xd
+        sprb_via2 $xs [expr {$cy + $d}] v
+        sprb_via2 $xd [expr {$cy - $d}] v
+        sprb_wire m3 0.3 $xs [expr {$cy + $d}] $xs $track_y($source)
+        sprb_via2 $xs $track_y($source) v
+        sprb_wire m3 0.3 $xd [expr {$cy - $d}] $xd $track_y($drain)
+        sprb_via2 $xd $track_y($drain) v
 
-        # Switch PMOS at the top of the column, its well and ring on node A
-        if {[dict size $p]} {
-            set py [expr {$p_top - [dict get $p ring_y]}]
-            sprb_place $p ${name}_p $cx $py
-            set ring_xl [expr {$cx - [dict get $p ring_x]}]
-            sprb_strap $p $cx [expr {$py + $d}] 0 [expr {min($xa, $ring_xl)}]
-            sprb_strap $p $cx [expr {$py - $d}] 1 $xb
-            sprb_via2 $xa [expr {$py + $d}] v
-            sprb_via2 $xb [expr {$py - $d}] v
-            sprb_mcon $ring_xl [expr {$py + $d}] v
-            sprb_via1 $ring_xl [expr {$py + $d}] v
-            set yb [sprb_gate_bars $p $cx $py $x_comp $x_comp right]
-            sprb_via1 $x_comp $yb h
-            sprb_wire m2 0.28 $x_comp $yb $x_comp [expr {$yb - 0.45}]
-            sprb_via2 $x_comp [expr {$yb - 0.45}] v
-            lappend nwells [list $net_a [expr {$cx - [dict get $p well_x]}] \
-                [expr {$py - [dict get $p well_y]}] [expr {$cx + [dict get $p well_x]}] \
-                [expr {$py + [dict get $p well_y]}]]
-        }
-
-        # Links of A and B up to the channel
-        sprb_wire m3 0.3 $xa [expr {$ny + $d}] $xa $track_y($net_a)
-        sprb_via2 $xa $track_y($net_a) v
-        sprb_wire m3 0.3 $xb [expr {$ny - $d}] $xb $track_y($net_b)
-        sprb_via2 $xb $track_y($net_b) v
-
-        # Trim line up from the bus to the NMOS gate
+        # Gate bars, fed by the trim line from the bus
+        set yb [sprb_gate_bars $info $cx $cy $xt $xt left]
+        sprb_via1 $xt $yb h
+        sprb_wire m2 0.28 $xt $yb $xt [expr {$yb - 0.45}]
+        sprb_via2 $xt [expr {$yb - 0.45}] v
         set trim [dict get $s trim]
-        sprb_via2 $x_trim $trim_y($trim) v
-        sprb_wire m3 0.3 $x_trim $trim_y($trim) $x_trim [expr {$vss_rail1 + [dict get $n ring_y] \
-            + [dict get $n pad_bottom] - 0.45}]
+        sprb_via2 $xt $trim_y($trim) v
+        sprb_wire m3 0.3 $xt $trim_y($trim) $xt [expr {$yb - 0.45}]
 
-        # Local inverter for the PMOS gate
-        if {[dict size $p]} {
-            sprb_place $inv_p ${name}_ip $cx $inv_p_y
-            sprb_place $inv_n ${name}_in $cx $inv_n_y
-            set gx [sprb_gate $inv_n $cx 0]
-            set xs [sprb_stripe $inv_n $cx 0]
-            set xd [sprb_stripe $inv_n $cx 1]
-
-            # Input: gates joined between the devices, tapped from the trim line
-            sprb_gate_bars $inv_n $cx $inv_n_y $gx $gx left
-            sprb_gate_bars $inv_p $cx $inv_p_y $gx $gx left
-            sprb_paint m1 [expr {$gx - 0.145}] [expr {$inv_p_y + [dict get $inv_p pad_top] - 0.115}] \
-                [expr {$gx + 0.145}] [expr {$inv_n_y + [dict get $inv_n pad_bottom] + 0.115}]
-            sprb_wire m1 0.23 $x_trim $inv_mid $gx $inv_mid
-            sprb_via1 $x_trim $inv_mid h
-            sprb_wire m2 0.28 $x_trim $inv_mid $x_trim [expr {$inv_mid + 0.45}]
-            sprb_via2 $x_trim [expr {$inv_mid + 0.45}] v
-
-            # Output: drains joined on metal2, up to the switch PMOS on metal3
-            sprb_via1 $xd $inv_n_y v
-            sprb_via1 $xd $inv_p_y v
-            sprb_wire m2 0.26 $xd $inv_p_y $xd $inv_n_y
-            sprb_via2 $x_comp $inv_mid v
-            sprb_wire m3 0.3 $x_comp $inv_mid $x_comp [expr {$p_top - [dict get $p ring_y] \
-                + [dict get $p pad_bottom] - 0.45}]
-
-            # Sources to the rings, rings to the rails
-            foreach {info y} [list $inv_n $inv_n_y $inv_p $inv_p_y] {
-                set rx [expr {$cx - [dict get $info ring_x]}]
-                sprb_mcon $rx $y v
-                sprb_wire m1 0.23 $rx $y $xs $y
-            }
-            sprb_ring_side h $vss_rail0 [expr {$cx - [dict get $inv_n ring_x] + 0.2}] \
-                [expr {$cx + [dict get $inv_n ring_x] - 0.2}]
-            sprb_ring_side h $vdd_rail [expr {$cx - [dict get $inv_p ring_x] + 0.2}] \
-                [expr {$cx + [dict get $inv_p ring_x] - 0.2}]
-        }
+        # Guard ring onto the row's vss rail
+        set rail [expr {$cy - [dict get $info ring_y]}]
+        sprb_ring_side h $rail [expr {$cx - [dict get $info ring_x] + 0.2}] \
+            [expr {$cx + [dict get $info ring_x] - 0.2}]
+        lappend rails [sprb_snap $rail]
     }
 
-    # Join the wells that share a net where they come closer than the spacing rule
-    set nwells [lsort -real -index 1 $nwells]
-    for {set i 0} {$i < [llength $nwells] - 1} {incr i} {
-        lassign [lindex $nwells $i] net0 ax0 ay0 ax1 ay1
-        lassign [lindex $nwells [expr {$i + 1}]] net1 bx0 by0 bx1 by1
-        if {$net0 eq $net1 && $bx0 - $ax1 < 1.27} {
-            sprb_paint nwell $ax1 [expr {max($ay0, $by0)}] $bx0 [expr {min($ay1, $by1)}]
-        }
+    # vss rails under the rows, across the cell
+    set rails [lsort -unique -real $rails]
+    foreach rail $rails {
+        sprb_paint m1 0 [expr {$rail - 0.15}] $width [expr {$rail + 0.15}]
     }
-
-    # One well across the inverter PMOS, to the cell edges so that neighbours merge
-    set wy [dict get $inv_p well_y]
-    sprb_paint nwell 0 [expr {$inv_p_y - $wy}] $width [expr {$inv_p_y + $wy}]
-
-    # Rails: vdd on the inverter PMOS rings, vss between the NMOS rows
-    sprb_paint m1 0 [expr {$vdd_rail - 0.15}] $width [expr {$vdd_rail + 0.15}]
-    for {set x 0.5} {$x < $width - 0.3} {set x [expr {$x + 2.0}]} {
-        sprb_via1 $x $vdd_rail h
-    }
-    sprb_paint m1 0 [expr {$vss_rail0 - 0.15}] $width [expr {$vss_rail1 + 0.15}]
 
     # Top vss strap on the array guard ring
     sprb_ring_side h $ring_top [expr {$ring_left + 0.3}] [expr {$ring_right - 0.3}]
     sprb_paint m1 0 [expr {$ring_top - 0.15}] $width [expr {$ring_top + 0.15}]
-    set top_strap [list [expr {$height - 1.0}] $height]
-    sprb_paint m2 0 [lindex $top_strap 0] $width [lindex $top_strap 1]
+    sprb_paint m2 0 [expr {$height - 1.0}] $width $height
     for {set x 0.5} {$x < $width - 0.3} {set x [expr {$x + 2.0}]} {
         sprb_via1 $x $ring_top h
     }
 
-    # vss straps on both edges, joined to every vss rail and strap
+    # vss straps on both edges, joined to the bus, every rail and the top strap
     foreach x0 [list 0 [expr {$width - 1.0}]] {
         set xc [expr {$x0 + 0.5}]
         sprb_paint m3 $x0 0 [expr {$x0 + 1.0}] $height
         sprb_via2 $xc 0.5 v
         sprb_via2 $xc [expr {$height - 0.5}] v
-        sprb_via1 $xc [expr {($vss_rail0 + $vss_rail1) / 2.0}] h
-        sprb_via2 $xc [expr {($vss_rail0 + $vss_rail1) / 2.0}] h
+        foreach rail $rails {
+            sprb_via1 $xc $rail h
+            sprb_via2 $xc $rail h
+        }
     }
 
     # Ports, in the schematic's order
