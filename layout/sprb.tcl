@@ -252,7 +252,7 @@ proc draw_sprb {} {
     set unit_l 3.13
     set rows 10
     set cols 36
-    set dummy_rows 0
+    set dummy_rows 1
 
     # Start from an empty cell, as a copy on disk may be loaded
     load sprb

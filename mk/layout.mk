@@ -8,7 +8,7 @@ LAYOUT_SCRIPT := layout/integ_in.tcl
 layout: build/mag/integ_in.mag
 
 # Draw integ_in and its subcells into build/mag, and its GDS for the picture
-build/mag/integ_in.mag: $(LAYOUT_SCRIPT)
+build/mag/integ_in.mag: $(wildcard layout/*.tcl)
 	@rm -rf build/mag build/gds && mkdir -p build/mag build/gds
 	@echo "layout integ_in"
 	@cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$(LAYOUT_SCRIPT) > ../layout.log 2>&1 \
