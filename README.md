@@ -5,7 +5,7 @@ microcontroller, delivered as hard IP. It is a fully differential
 fourth-order Legendre low-pass filter, built as an active-RC leapfrog of four
 integrators, whose 500 kHz corner is held within ±3% after one production
 trim at 27 °C. Every resistor of the ladder is a series-parallel resistor
-bank (SPRB) of res_high_po with transmission-gate switches, and all twenty
+bank (SPRB) of res_high_po with native NMOS switches, and all twenty
 banks take one trim word from the pins, so the word scales every time
 constant together and moves the corner without changing the shape or the
 gain. The integrating capacitors are fixed cap_mim_m3_1 arrays. The filter
@@ -112,7 +112,7 @@ in `signoff/pending`, which CI prints.
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 The trim code is t = 32 · (coarse ones) + fine. Mid code t = 64
-(coarse 011, fine 00000) gives 40.0 kΩ per bank at tt, by the code table
+(coarse 011, fine 00000) gives 40.1 kΩ per bank at tt, by the code table
 that `make table` simulates. Changing the code while
 the filter runs steps the output.
 
