@@ -160,7 +160,9 @@ proc sprb_gate_bars {info cx cy x_from x_to join_side} {
     set yb [expr {$cy + [dict get $info pad_bottom]}]
     set g0 [sprb_gate $info $cx 0]
     set g1 [sprb_gate $info $cx [expr {$nf - 1}]]
-    set bottom [list [expr {min($g0 - 0.21, $x_from)}] [expr {max($g1 + 0.21, $x_to)}]]
+    # A gate of L 0.5 or less gets a narrower bar, to keep 0.14 um from its stripes
+    set reach [expr {[dict get $info l] > 0.5 ? 0.21 : 0.14}]
+    set bottom [list [expr {min($g0 - $reach, $x_from)}] [expr {max($g1 + $reach, $x_to)}]]
     if {[dict get $info pad_top] ne {}} {
         set yt [expr {$cy + [dict get $info pad_top]}]
         set top [list [expr {$g0 - 0.21}] [expr {$g1 + 0.21}]]
@@ -183,12 +185,16 @@ proc sprb_gate_bars {info cx cy x_from x_to join_side} {
     return $yb
 }
 
-# Strap every other stripe (parity 0 or 1) onto a metal2 bar at y reaching x_end
-proc sprb_strap {info cx y parity x_end} {
+# Strap every other stripe (parity 0 or 1) onto a metal2 bar at y reaching x_end.
+# With from set, each stripe's metal1 is first carried from y = from to the via.
+proc sprb_strap {info cx y parity x_end {from {}}} {
     set nf [dict get $info nf]
     set xs {}
     for {set k $parity} {$k <= $nf} {incr k 2} {
         set x [sprb_stripe $info $cx $k]
+        if {$from ne {}} {
+            sprb_paint m1 [expr {$x - 0.13}] [expr {min($from, $y)}] [expr {$x + 0.13}] [expr {max($from, $y)}]
+        }
         sprb_via1 $x $y v
         lappend xs $x
     }
@@ -235,16 +241,20 @@ proc sprb_clear {mine others pitch} {
 proc draw_sprb {} {
     # Switches: device, then finger width, length and fingers of each. The coarse
     # switches keep 12 fingers, the fewest that hold their drain and source areas to
-    # the schematic's. Fine fingers stay at 2 um or less so that the fine row is
+    # the schematic's; the third, twice as wide, has fingers twice as wide. Fine fingers stay at 2 um or less so that the fine row is
     # lower than the coarse one.
     set switch_device sky130_fd_pr__nfet_03v3_nvt
-    set coarse_switch {4 0.5 12}
+    set coarse_switches {
+        {4 0.5 12}
+        {4 0.5 12}
+        {6 0.5 16}
+    }
     set fine_switches {
+        {0.75 0.5 1}
         {1.5 0.5 1}
         {1.5 0.5 2}
         {2 0.5 3}
         {2 0.5 6}
-        {2 0.5 12}
     }
 
     # Unit resistor array: 34 active columns of 10 units, a dummy column at each end
@@ -264,8 +274,8 @@ proc draw_sprb {} {
 
     # Measure the switches: drain on the odd stripes, source on the even ones
     set slices {}
-    set info [sprb_device $switch_device {*}$coarse_switch]
-    foreach i {0 1 2} drain {b n1 n2} source {n1 n2 x} {
+    foreach i {0 1 2} drain {b n1 n2} source {n1 n2 x} size $coarse_switches {
+        set info [sprb_device $switch_device {*}$size]
         lappend slices [dict create name c$i info $info row 0 trim trim_coarse\[$i\] \
             drain $drain source $source]
     }
@@ -294,13 +304,16 @@ proc draw_sprb {} {
     # layer of two banks side by side stays 0.7 um apart, and the lines keep clear of
     # the vss straps there.
     set line_pitch 0.7
-    set ring_gap 0.3
+    set ring_gap 0.45
     set margin 0.6
     set line_margin 1.5
     set index 0
     foreach s $slices {
         set info [dict get $s info]
         dict set s strap [expr {min(1.5, max(0.3, [dict get $info w] / 4.0))}]
+        # Lift both straps of a switch under 1 um wide, whose lower strap would
+        # otherwise crowd its gate bar below
+        dict set s lift [expr {[dict get $info w] < 1.0 ? 0.3 : 0.0}]
         dict set s off_drain [dict get $info first]
         dict set s off_source [expr {[dict get $info first] + [dict get $info nf] * [dict get $info pitch]}]
         dict set s off_trim -0.6
@@ -529,7 +542,7 @@ proc draw_sprb {} {
     foreach s $slices {
         if {[dict get $s row] != 1} continue
         set info [dict get $s info]
-        set channel_y0 [expr {max($channel_y0, [dict get $s cy] + [dict get $s strap] + 0.65, \
+        set channel_y0 [expr {max($channel_y0, [dict get $s cy] + [dict get $s lift] + [dict get $s strap] + 0.65, \
             [dict get $s cy] + [dict get $info metal_top] + 0.29)}]
     }
     set channel_y0 [sprb_snap $channel_y0]
@@ -652,10 +665,12 @@ proc draw_sprb {} {
 
         # Straps: source above the centre, drain below
         set d [dict get $s strap]
-        sprb_strap $info $cx [expr {$cy + $d}] 0 $xs
-        sprb_strap $info $cx [expr {$cy - $d}] 1 $xd
-        sprb_via2 $xs [expr {$cy + $d}] v
-        sprb_via2 $xd [expr {$cy - $d}] v
+        set lift [dict get $s lift]
+        set riser [expr {$lift > 0 ? $cy : {}}]
+        sprb_strap $info $cx [expr {$cy + $lift + $d}] 0 $xs $riser
+        sprb_strap $info $cx [expr {$cy + $lift - $d}] 1 $xd $riser
+        sprb_via2 $xs [expr {$cy + $lift + $d}] v
+        sprb_via2 $xd [expr {$cy + $lift - $d}] v
         sprb_wire m3 0.3 $xs [expr {$cy + $d}] $xs $track_y($source)
         sprb_via2 $xs $track_y($source) v
         sprb_wire m3 0.3 $xd [expr {$cy - $d}] $xd $track_y($drain)
