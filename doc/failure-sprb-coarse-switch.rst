@@ -57,8 +57,10 @@ The worst step is the largest difference between the filter's corner step
 and the DC step, over the three boundaries and the corners that were run
 (tt only for attempt 1). The supply column is the largest change of the
 bank's resistance from 1.62 to 1.98 V at 27 °C, which is found at ss with
-high R and C. The table column is the largest departure of the code table
-from the ideal bank, which tests/test_trim.py holds under 0.5 %.
+high R and C. The table column is the largest departure of the bank's DC
+resistance ratio, R(64)/R(t), from the ideal bank's, taken from a hand-made
+DC testbench of the sprb cell. (The committed code table is now the filter's
+own corner at every code, which departs further, as the README explains.)
 
 Attempt 1 changed only the coarse switches. The boundaries still stepped by
 0.71, 0.77 and 0.78 pp more than the DC bank at tt, because the fine gates
@@ -80,8 +82,8 @@ The fine switches are native NMOS at about 1 % of their branch (0.75 µm for
 branch 0 up to 12 µm for branch 4), so their on-capacitance is 50 fF in all.
 The seg0 and seg1 switches are native 48/0.5 µm (12 fingers). The seg2
 switch alone joins the path at codes 96 to 127, where the bank is lowest, so
-it is 96/0.5 µm (24 fingers) to hold the table within 0.5 % of the ideal
-bank. You will then see these figures on the filter with its phase-lead
+it is 96/0.5 µm (24 fingers) to hold the bank's DC ratio within 0.5 % of the
+ideal bank. You will then see these figures on the filter with its phase-lead
 resistors:
 
 =========  ===================  ===================  ===================
