@@ -7,8 +7,13 @@ SOURCE = """Vd d 0 dc 0 ac 1
 Ep sp cmin d 0 0.5
 En sn cmin d 0 -0.5"""
 
+# The noise analysis's operating point fails to converge at 105 C when it starts
+# from the 27 C solution of the trim search, so the circuit is rebuilt first. A
+# reset restores the deck's sources, so the code is programmed again after it.
 # KLU breaks .noise, so this run uses the sparse solver.
-MEASURE = """option sparse
+MEASURE = f"""reset
+{trimsearch.PROGRAM}
+option sparse
 noise v(outp,outn) vd dec 40 1k 500k
 setplot noise2
 let noise_uv = inoise_total*1e6

@@ -8,10 +8,13 @@ vdd, temp = trimsearch.point()
 
 # Take the corner at 27 C first, so that a point at another temperature gives its drift
 if abs(temp - 27) > 1e-6:
+    # Each sweep is a plot of its own, so the 27 C corner is carried in a variable
     MEASURE = f"""option temp = 27
 {trimsearch.corner("fc27")}
+set fc27_value = "$&fc27"
 option temp = {temp}
-{trimsearch.corner("fc")}"""
+{trimsearch.corner("fc")}
+let fc27 = $fc27_value"""
 else:
     MEASURE = f"""{trimsearch.corner("fc")}
 let fc27 = fc"""
