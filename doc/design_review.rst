@@ -2,12 +2,14 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work began,
-and a second reading of the plan added three cases. Each finding below is a
-failing case that was worked by hand, with its severity, the fix that the
-design carries, and the bench or test that covers it. The results column
-gives the figures of one signoff run in CI on commit bcec0bf, on the
-schematic netlists, at the corners tt, slow and fast in that order, unless
-it names another run.
+and a second reading of the plan added three cases (S1 to S3). A review of
+the first cut on transistors added R6 to R12. Each finding below is a
+failing case, with its severity, the fix that the design carries, and the
+bench or test that covers it. The results column gives the figures of one
+`.ci/run` on a clean clone of commit 2be4d1d, at the corners tt, slow and fast
+in that order, unless it names another run. In that run INT1 is the cell
+extracted from its layout (capacitance only) and INT2 to INT4 and the bias
+cell are schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -19,17 +21,17 @@ it names another run.
      - Fix
      - Covered by, and result
    * - R1
-     - At ss, -40 C and 1.62 V the PMOS half of each switch is off and the
-       LVT NMOS has 0.11 to 0.16 V of overdrive. A closed series switch on a
-       node that swings with the signal modulates its on-resistance and sets
-       HD3 near -53 dBc.
+     - At ss, -40 C and 1.62 V a closed series switch on a node that swings
+       with the signal modulates its on-resistance and sets HD3 near
+       -53 dBc.
      - high
      - The string runs b, three segments, parallel bank, 18 kOhm, a. The
        thermometer code bypasses segments from the b end, so a closed
-       series switch sits at the virtual ground. Switches are sized from
-       the bank's own HD3.
-     - Row bank_linearity (bench bank_hd3, codes 96 and 100, at most
-       -70 dBc) and row hd3. Bank HD3 -93.8, -83.6 and -106.2 dBc; filter HD3 -96.3, -91.7 and -97.0 dBc.
+       series switch sits at the virtual ground. The switches are native
+       NMOS with about 0.5 V of overdrive at every corner.
+     - Row bank_linearity (bench bank_hd3, codes 96, 100, 16 and 31, at
+       most -70 dBc) and row hd3. Bank HD3 -113.7, -110.6 and -117.3 dBc;
+       filter HD3 -95.7, -90.1 and -97.3 dBc.
    * - R2
      - While the supply ramps the outputs and the virtual grounds of INT2 to
        INT4 sit at 0 V. The NMOS input pairs are off and the all-low state
@@ -38,59 +40,140 @@ it names another run.
      - The op-amp's common-mode correction acts directly on the first-stage
        outputs, so it leaves the all-low state without help. The function
        bench holds the input at 0 V until the ramp has ended.
-     - Row opamp_return_to_vcm (bench opamp_start, at most 10 us) and row
-       startup. Op-amp return 5.0, 5.5 and 4.5 us; filter start-up 6.5, 8.9 and 5.5 us; whole-filter return from every output at 0 V (row filter_return_to_vcm) 5.2, 5.8 and 5.1 us.
+     - Row opamp_return_to_vcm (bench opamp_start, the op-amp in the
+       product's INT4 cell, at most 10 us) and row startup. Op-amp return
+       5.2, 5.7 and 4.6 us; filter start-up 6.5, 8.7 and 5.4 us; whole-filter
+       return from every output at 0 V (row filter_return_to_vcm) 5.1, 5.6
+       and 4.9 us.
    * - R3
      - The CMFB loop closes inside the op-amp, so a probe at the signal
        ports can't break it, and a CMFB fault would pass.
      - high
      - The op-amp brings the CMFB amplifier's output out on cmo and the
-       node that it drives in on cmc. The loops bench breaks the loop at
-       that wire.
+       node that it drives in on cmc, and the integrators bring both out.
      - Row cm_loop_stability (bench loops) and the planted fault
-       cmfb_sense_swapped, which must fail it. Least CM margin 70.9, 73.8 and 66.9 deg; the fault fails the row.
+       cmfb_sense_swapped, which fails it in the same run. Least CM margin
+       66.9, 68.4 and 62.9 deg.
    * - R4
      - A0 of 70 dB at 240 uA into 10 to 18 kOhm per side is out of reach at
        the slow corner, and INT4 lacked second-stage gm for its 2 pF load.
      - medium
      - A0 of at least 50 dB into the integrator's own load, 300 uA per
        op-amp, about 1.2 mS of second-stage gm in INT4.
-     - Bench loops prints A0 and GBW of every op-amp, and row
-       supply_current. A0 at least 56.4, 55.3 and 54.8 dB, GBW at least 33.9, 34.1 and 32.7 MHz; supply current 1.147 mA at tt.
+     - Bench loops prints A0 and GBW of every op-amp at every code. At mid
+       code A0 is at least 57.9, 56.8 and 56.4 dB, GBW at least 33.9, 34.2
+       and 32.4 MHz; supply current 1.147 mA at tt.
    * - R5
      - The HD3 budget divided the op-amp's distortion by an open-loop gain
        of 44 dB, where the loop gain at 150 kHz is 26 to 39 dB.
      - medium
      - The budget uses the op-amp's open-loop HD3 into its load divided by
        the loop gain at 150 kHz.
-     - Bench loops prints the loop gain at 150 kHz of every op-amp, and
-       row hd3. Loop gain at 150 kHz at least 33.7, 35.2 and 31.5 dB; filter HD3 as for R1.
+     - Bench loops prints both. At mid code the loop gain at 150 kHz is at
+       least 39.5, 39.0 and 39.5 dB (INT1), and the open-loop HD3 at
+       1 Vppd and 50 kHz, taken from each op-amp's input error, is at worst
+       -57.0, -54.7 and -55.7 dBc; filter HD3 as for R1.
    * - S1
      - Slow transistors with low R and C at -40 C and 1.62 V trim to about
-       t = 16. The 19.5 kOhm branch switch then sits above 24 kOhm of open
-       segments and swings about 120 mV, which the codes 96 and 100 never
-       test, and sign-off pairs slow transistors only with high R and C.
+       t = 16, where the branch switch sits above 24 kOhm of open segments
+       and swings about 120 mV.
      - high
      - The switches are sized for the bank's HD3 at t = 16 and 31 as well,
        and bench bank_hd3 runs those codes at every corner.
-     - Row bank_linearity at t = 16 and 31, and one run of bank_hd3 at ss,
-       -40 C, 1.62 V with low R and C outside CI. Bank HD3 at t = 16 and 31 is the worst code at every corner (-93.8, -83.6 and -106.2 dBc). At the crossing the trim picks code 8, and make crossings gave -81.4 dBc for the bank and -89.1 dBc for the filter.
+     - Row bank_linearity at t = 16 and 31 (figures as for R1), and the
+       crossing slow_low_rc of ``make crossings`` (doc/corner-crossings.rst).
    * - S2
-     - The loops bench builds its integrators from the schematic op-amp,
-       so once integ_in is drawn its wiring capacitance on the CMFB sense
-       and first-stage nodes would never be judged.
+     - The loops bench built its integrators from the schematic op-amp, so
+       the drawn INT1's wiring capacitance would never be judged.
      - medium
-     - The loops bench carries the same estimated wire loads as the
-       integrators. Once integ_in is drawn, its extracted op-amp and wiring
-       replace the schematic in INT1 of the loops bench.
-     - Wire loads: bench loops. Extracted INT1: not built yet, listed in
-       signoff/pending.
+     - The loops bench instantiates the product's cells, and INT1 is the
+       extracted cell, broken at its ports.
+     - Bench loops, figures as for R3 and R4.
    * - S3
-     - The top-level vcm pin comes from a divider of about 90 kOhm. A user
-       who resets an ADC sampling capacitor to it, or loads it with 2 uA,
-       moves the common mode of all four CMFB loops.
+     - The top-level vcm pin comes from a divider of about 117 kOhm. A user
+       who resets an ADC sampling capacitor to it moves the common mode of
+       all four CMFB loops.
      - medium
      - vcm is a monitor output that must not be loaded, as the port table
        states.
-     - Port table in the README. The model and the datasheet are not built
-       yet, listed in signoff/pending.
+     - Port table in the README. The datasheet is not built yet, listed in
+       signoff/pending.
+   * - R6
+     - The trim table was the bank's DC resistance, and the filter's corner
+       departed from it by up to 2.1%, so a die trimmed near a coarse
+       boundary landed about 2% off before the other terms of the budget.
+     - high
+     - The table is the filter's own -3 dB frequency at every code at tt,
+       27 C and 1.8 V over its mid-code value, made by ``make table``
+       through signoff sim with the extracted INT1, and the procedure picks
+       the code whose f(t)/f(64) lies nearest to 500 kHz / f_mid.
+     - Row table_error (bench table, every fourth code and both sides of
+       each boundary, at 27 C and 1.8 V, at most 0.4%): 0.0001, 0.22 and
+       0.30%. Row trimmed_corner 500.6 to 500.9, 501.5 to 501.9 and 499.7
+       to 499.8 kHz over 1.62 to 1.98 V.
+   * - R7
+     - The 240/0.15 um coarse switches put about 1.4 pF per bank on the
+       string, so the coarse-boundary steps, the table and the shape were
+       off. The passband stood 0.53 to 0.68 dB above the optimum-L
+       magnitude.
+     - high
+     - Every switch is a native NMOS (nfet_03v3_nvt, L 0.5 um) with no PMOS
+       or inverter, and a resistor in series with each integrating
+       capacitor cancels the integrators' excess phase
+       (doc/failure-sprb-coarse-switch.rst,
+       doc/failure-integrator-excess-phase.rst).
+     - Row boundary_step_excess (bench codes, at most 0.5 points): 0.40,
+       0.39 and 0.42. Row passband_shape (bench trimmed, at -40, 27 and
+       105 C and 1.62 to 1.98 V, at most 0.3 dB): at worst 0.13, 0.25 and
+       0.16 dB. Row int1_excess_phase (signoff/integ_in.toml, at most
+       1 deg): 0.53, 0.36 and 0.75 deg on the extracted cell.
+   * - R8
+     - Loop stability was shown at mid code only, on a bench that rebuilt
+       the integrators by hand.
+     - medium
+     - The loops bench instantiates the whole filter from the product's
+       cells, with vcm and bias from the bias cell, and breaks each
+       op-amp's loops in place at codes 0, 31, 64, 96 and 127.
+     - Rows dm_loop_stability and cm_loop_stability: least DM margin 65.5,
+       70.1 and 58.1 deg (INT4 at t = 96 at tt and fast), least CM margin
+       as for R3.
+   * - R9
+     - The MIM's metal3 bottom plate sat on the virtual grounds.
+     - medium
+     - The top plate (c0) is on the virtual ground in every integrator,
+       drawn so in the C1 pair; the bottom plate runs through the
+       phase-lead resistor to the output. INT2 to INT4 carry an estimate of
+       the bottom plate's capacitance to substrate on that node.
+     - LVS of integ_in (signoff/integ_in.toml) matches the top plate to the
+       virtual ground. The extraction in that run gives 216 and 210 fF from
+       the two C1 bottom plates to substrate, against the 136 fF that the
+       schematic estimate had, and 646 and 637 fF between each top and
+       bottom plate beyond the MIM model's own (see the README).
+   * - R10
+     - The corner crossings were incomplete and stale.
+     - medium
+     - ``make crossings`` runs opamp_start, loops, bias, bank_hd3 and
+       trimmed at four crossings.
+     - doc/corner-crossings.rst.
+   * - R11
+     - The loops could not be broken in the product's integrators.
+     - high
+     - integ and integ_in bring out the op-amp's outputs beside the
+       network's outputs and cmo beside cmc; the top joins them by wires.
+     - Bench loops, on the extracted INT1 and the schematic INT2 to INT4.
+   * - R12
+     - Listing the drawn op-amp on its own would hide the CMFB fault.
+     - high
+     - Only integ_in is listed as drawn; the op-amp is a subcell of its
+       layout.
+     - The planted fault cmfb_sense_swapped fails cm_loop_stability
+       through INT2 to INT4 in the same run (check faults passed).
+
+The points that the review of the first cut found sound (HD3 at the slow
+corner not a tolerance artefact, ``reset`` restoring the deck's temperature,
+the direction and clamping of the trim ratio, and the run reproducing on a
+clean clone) still stand. The trim benches no longer use ``reset`` between
+the tester's conditions and the point's, but set the supply, the input
+common mode, the trim word and the temperature by ``alter`` and ``option
+temp``; the noise bench rebuilds the circuit before its analysis, because
+its operating point failed to converge at 105 C from the 27 C solution.

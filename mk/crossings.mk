@@ -2,20 +2,20 @@
 
 CROSSINGS := bench/crossings/javrel-crossings.toml
 CROSSING_CORNERS := slow_low_rc,fast_hot_low_rc,fast_hot_high_rc,slow_hot_high_rc
-CROSSING_BENCHES := opamp_start loops bias bank_hd3
 
 .PHONY: crossings
 
-# Run the shortest bench of every block at each crossing, and the trimmed filter at 27 C and the crossing's temperature
-crossings: netlists
+# Run the shortest bench of every block at each crossing, and the trimmed filter at -40, 27 and 105 C.
+# signoff sim exits non-zero where a row is missed; every bench still runs and prints its log,
+# and the target fails at the end if any bench did.
+crossings: netlists layout
 	@rm -rf build/crossings && mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do \
+	@failed=""; \
+	for bench in opamp_start loops bias bank_hd3 trimmed; do \
 	  echo "crossings: $$bench"; \
-	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/$$bench \
-	    > build/crossings/$$bench.log 2>&1 || exit 1; \
+	  at=""; [ $$bench = trimmed ] && at="--at temp=-40,27,105"; \
+	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 $$at \
+	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || failed="$$failed $$bench"; \
 	  cat build/crossings/$$bench.log; \
-	done
-	@echo "crossings: trimmed"
-	@signoff sim $(CROSSINGS) trimmed --corner $(CROSSING_CORNERS) --samples 0 --at temp=-40,27,105 \
-	  --out build/crossings/trimmed > build/crossings/trimmed.log 2>&1 || exit 1
-	@cat build/crossings/trimmed.log
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings: missed rows or failures in:$$failed"; exit 1; fi

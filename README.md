@@ -31,69 +31,132 @@ differential two-stage Miller op-amp with resistive-sense continuous-time
 common-mode feedback. Signs are set by crossing the differential wires.
 INT1 takes the input through two banks in parallel, which gives 0 dB at DC,
 and its own output through one bank as the source termination. INT4 takes
-its own output as the load termination and drives the ADC.
+its own output as the load termination and drives the ADC. Each integrating
+capacitor has its top plate on the virtual ground and a phase-lead resistor
+from its bottom plate to the output, which cancels the integrator's excess
+phase (doc/failure-integrator-excess-phase.rst).
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/javrel.toml` in CI on
-a clean clone of commit bcec0bf, on the schematic netlists (no layout is
-drawn yet), at the corners tt (1.8 V, 27 °C), slow (ss, 1.62 V, −40 °C,
-high R and C) and fast (ff, 1.98 V, 105 °C, low R and C). The run ended in
-SIGNOFF OPEN: every row was met except the two model rows, which are open
-because the model is not built yet.
+The extracted column comes from one `.ci/run` on a clean clone of commit
+2be4d1d, with an empty HOME: `signoff run signoff/javrel.toml` ended in
+SIGNOFF OPEN with only the two model rows open, and `signoff run
+signoff/integ_in.toml` in SIGNOFF PASS. In that run INT1 is the cell
+extracted from its layout by Magic (capacitance only); INT2 to INT4 and the
+bias cell are schematics with estimated wire loads, which is why signoff
+labels the rows "on the schematic". The schematic column comes from
+`signoff sim ... --schematic --samples 0` of the same benches on the same
+commit, with INT1 as its schematic (mismatch rows are not in it). Figures
+are at tt (1.8 V, 27 °C), slow (ss, 1.62 V, −40 °C, high R and C) and fast
+(ff, 1.98 V, 105 °C, low R and C), in that order.
 
-| Row | Limit | Worst figure | Where |
+| Row | Limit | Schematic INT1 | Extracted INT1 |
 |---|---|---|---|
-| Passband gain at 50 kHz, from power-up | −1 to +0.5 dB | −0.47 dB at tt, −0.53 dB over corners | fast |
-| Rejection of 2 MHz against 50 kHz | ≥ 40 dB | 49.5 dB | fast |
-| Start-up from the supply ramp, input at 0 V until the ramp ends | ≤ 20 µs | 8.9 µs | slow |
-| DM loop phase margin, least of four op-amps | ≥ 45° | 62.1° | fast |
-| CM loop phase margin, least of four op-amps | ≥ 45° | 66.9° | fast |
-| Step settling to 1%, whole filter | ≤ 12 µs | 7.1 µs | slow |
-| Trimmed −3 dB frequency, 27 °C, 1.62 to 1.98 V | 485 to 515 kHz | 494.8 to 508.6 kHz | slow 1.62 V, fast 1.98 V |
-| Trimmed −3 dB frequency, 10 mismatch samples | 485 to 515 kHz | 497.5 to 499.9 kHz | tt |
-| Trim reach below the mid-code corner | ≥ 18% | 27.3% | slow |
-| Trim reach above the mid-code corner | ≥ 18% | 65.3% | slow |
-| Largest step across a coarse boundary | ≤ 2.5% | 1.68% (1.73% over 10 mismatch samples) | fast |
-| Input-referred noise, 1 kHz to 500 kHz | ≤ 100 µV (stretch 70) | 65.0 µV | slow, 105 °C |
-| HD3, 1 Vppd at 50 kHz, trimmed | ≤ −55 dBc (stretch −65) | −91.7 dBc | slow |
-| Idle supply current | ≤ 1.4 mA | 1.147 mA | tt |
-| Model corner and step over all codes | ≤ 2%, ≤ 2.5% | not built yet | |
+| Passband gain at 50 kHz, from power-up | −1 to +0.5 dB | −0.48, −0.46, −0.53 dB | −0.48, −0.46, −0.53 dB |
+| Rejection of 2 MHz against 50 kHz | ≥ 40 dB | 57.9, 65.1, 50.0 dB | 58.3, 65.5, 50.4 dB |
+| Start-up from the supply ramp, input at 0 V until it ends | ≤ 20 µs | 6.5, 8.8, 5.4 µs | 6.5, 8.7, 5.4 µs |
+| DM loop phase margin, least of four op-amps and five codes | ≥ 45° | 65.5, 70.1, 58.1° | 65.5, 70.1, 58.1° |
+| CM loop phase margin, least of four op-amps and five codes | ≥ 45° | 67.7, 70.3, 62.9° | 66.9, 68.4, 62.9° |
+| Step settling to 1%, whole filter | ≤ 12 µs | 5.7, 6.9, 4.6 µs | 5.7, 7.0, 4.6 µs |
+| Trimmed −3 dB frequency, 27 °C, 1.62 to 1.98 V | 485 to 515 kHz | 499.4–499.7, 499.4–499.7, 500.5–500.7 kHz | 500.6–500.9, 501.5–501.9, 499.7–499.8 kHz |
+| Trimmed −3 dB frequency, 10 mismatch samples at tt | 485 to 515 kHz | not run | 497.8 to 501.6 kHz |
+| Trim reach below / above the mid-code corner | ≥ 18% | 27.6 / 63.2, 27.6 / 62.7, 27.7 / 63.7% | 27.6 / 63.1, 27.6 / 62.7, 27.7 / 63.7% |
+| Largest step across a coarse boundary | ≤ 2.5% | 0.54, 0.51, 0.57% | 0.59, 0.56, 0.62% |
+| The same, 10 mismatch samples at tt | ≤ 2.5% | not run | 0.50 to 0.83% |
+| Input-referred noise, 1 kHz to 500 kHz, slow, 105 °C | ≤ 100 µV (stretch 70) | 61.2 µV | 61.3 µV |
+| HD3, 1 Vppd at 50 kHz, trimmed | ≤ −55 dBc (stretch −65) | −96.1, −90.0, −97.7 dBc | −95.7, −90.1, −97.3 dBc |
+| Idle supply current, tt | ≤ 1.4 mA | 1.147 mA | 1.147 mA |
+| Model corner and step over all codes | ≤ 2%, ≤ 2.5% | not built yet | not built yet |
 
-The project's own rows from its design review ran in the same run:
+The project's own rows ran in the same runs:
 
-| Row | Limit | Worst figure | Where |
+| Row | Limit | Schematic INT1 | Extracted INT1 |
 |---|---|---|---|
-| Bank HD3 alone, ±0.25 V, t = 96, 100, 16, 31 | ≤ −70 dBc | −83.6 dBc | slow |
-| Op-amp return to vcm from inputs and outputs at 0 V | ≤ 10 µs | 5.5 µs | slow |
-| Whole filter return to vcm from every integrator output at 0 V | ≤ 20 µs | 5.8 µs | slow |
-| vcm settling after the supply ramp | ≤ 2 µs | 0.71 µs | slow |
+| Bank HD3 alone, ±0.25 V, t = 96, 100, 16, 31 | ≤ −70 dBc | (no INT1) | −113.7, −110.6, −117.3 dBc |
+| Op-amp return to vcm from inputs and outputs at 0 V | ≤ 10 µs | (no INT1) | 5.2, 5.7, 4.6 µs |
+| Whole filter return to vcm from every output at 0 V | ≤ 20 µs | 5.2, 5.8, 5.0 µs | 5.1, 5.6, 4.9 µs |
+| vcm settling after the supply ramp | ≤ 2 µs | (no INT1) | 0.59, 0.71, 0.47 µs |
+| Coarse-boundary step against the bank's own step | ≤ 0.5 points | 0.39, 0.37, 0.40 | 0.40, 0.39, 0.42 |
+| Passband shape against optimum-L, 0.1 to 0.9 fc, at −40, 27 and 105 °C and every supply | ≤ 0.3 dB | 0.06, 0.18, 0.21 dB | 0.13, 0.25, 0.16 dB |
+| Stopband shape, 1.5 to 4 fc (stretch) | ≤ 0.3 dB | 0.34, 0.65, 0.40 dB | 0.26, 0.65, 0.48 dB, unmet at slow and fast |
+| Code table error, every fourth code and both sides of each boundary, 27 °C, 1.8 V | ≤ 0.4% | 0.04, 0.19, 0.35% | 0.0001, 0.22, 0.30% |
+| INT1 excess phase at 500 kHz, mid code (signoff/integ_in.toml) | ≤ 1° | 0.10, 0.13, 0.35° | 0.53, 0.36, 0.75° |
+| Trimmed corner, 10 mismatch samples at slow and at fast, 27 °C | 485 to 515 kHz | not run | 496.6 to 501.6 kHz |
+| Coarse-boundary step, 10 mismatch samples at slow and at fast | ≤ 2.5% | not run | 0.47 to 0.86% |
+| DC output offset, 10 samples at tt | ±10 mV | not run | −4.9 to +3.9 mV |
+| DC output common mode against vcm, 10 samples at tt | ±30 mV | not run | −4.2 to +7.8 mV |
 
-The untrimmed corner at mid code, measured at 27 °C and 1.8 V in the same
-run, is 484.8 kHz at tt, 384.8 kHz at slow (−20.6%) and 632.5 kHz at fast
-(+30.5%), and the trim procedure picks codes 66, 98 and 14. The drift of
-the trimmed corner over temperature has not been run yet.
+The drift and spread are reported, not bound. Trimmed at 27 °C and 1.8 V,
+the corner moves by +2.2% at −40 °C and −3.5% at 105 °C at every corner and
+supply (extracted: +2.20 to +2.27% and −3.45 to −3.54%, so 510.6 to 513.2 kHz
+and 482.3 to 484.1 kHz). At 105 °C that is just outside ±3%, which the
+stretch rows trimmed_corner_over_temperature and trimmed_drift print as
+unmet. The untrimmed mid-code corner at 27 °C and 1.8 V is 461.3 kHz at tt,
+366.4 kHz at slow (−20.6%) and 601.4 kHz at fast (+30.4%), and the trim
+picks codes 71, 103 and 25. Over the mismatch samples it is 460.3 to
+462.9 kHz at tt, 365.6 to 367.6 kHz at slow and 600.0 to 603.3 kHz at fast
+(codes 70 to 71, 102 to 103 and 24 to 26). The mid-code corner sits 7.7%
+below 500 kHz at tt, where the plan aimed at 475 kHz, because the
+compensation took out the excess phase that had raised it; the trim still
+reaches 27.6% down and 62.7% up.
 
-The planted fault (the CMFB sense wired to the wrong side) fails the
-common-mode stability row in the same run, as it must. At the crossing of
-slow transistors with low R and C, which the locked corners do not pair,
-`make crossings` gave −81.4 dBc for the bank and −89.1 dBc for the trimmed
-filter (see doc/corner-crossings.rst).
+The planted faults are caught in the same runs: the CMFB sense wired to the
+wrong side fails cm_loop_stability, and the dropped via between the C1 pair's
+top plates and the virtual ground fails LVS of integ_in.
 
-CI (`.ci/run`, which calls `make check`) took 536 s on 8 cores for that
-run.
+The open-loop HD3 of each op-amp, taken from its input error while the
+filter passes 1 Vppd at 50 kHz, is −57.0 to −57.6, −54.7 to −56.8 and −55.7
+to −56.3 dBc, and the loop gain at 150 kHz at mid code is at least 39.5,
+39.0 and 39.5 dB (INT1), so the filter's HD3 sits near −90 dBc. The DM
+margin at fast, 58.1° for INT4 at codes 64 to 96, is under the plan's 60°
+target and above the 45° row.
+
+CI (`.ci/run`, which calls `make check`) took 2495 s on 8 cores for that
+run, against an aim of 30 minutes. The loops bench (about 13 minutes a
+corner, repeated by the CMFB fault) and the table bench with the extracted
+INT1 are the longest.
+
+## The drawn core
+
+![integ_in layout](doc/plots/integ_in_layout.png)
+
+integ_in is drawn by `layout/integ_in.tcl`, one Magic script with the kit's
+device generators and explicit wires, and measures 387 × 263 µm
+(0.102 mm², against the plan's 0.035 mm²). The eight banks (43.9 × 105.4 µm
+each, with a dummy unit at both ends of every row and a dummy row above and
+below) sit in one row at the top, each p-side bank beside its n-side twin,
+with the trim bus and the supplies joined by abutment. Below them a channel
+of metal2 tracks carries the virtual grounds, the inputs and outputs. The
+C1 pair is an array of 8 × 4 unit MIMs in the column order A B B A B A A B
+with a ring of dummy units, its top plates on the virtual grounds. The
+op-amp is placed upside down beside it with its ports facing the channel,
+and the two phase-lead resistors sit between them. The op-amp has a
+common-centroid input pair with dummies, interleaved loads and interleaved
+CMFB sense resistors, guard rings and taps.
+
+signoff/integ_in.toml checks it: DRC clean in KLayout's and Magic's decks,
+LVS matched, 8.0 pF of extracted wiring capacitance, and its row met. Note
+that the extraction adds 646 and 637 fF between the top and bottom plate of
+each C1 beyond the MIM model's own capacitance (metal4 over the metal3
+bottom plate), so the drawn C1 is 4.9% larger than the schematic's. The
+filter's rows hold with it, and the code table, made with the drawn INT1,
+takes it in.
 
 ## Set-up
 
-You need the machine's EDA tools (ngspice, xschem, the SKY130 kit under
-`PDK_ROOT`) and `signoff`, the project's sign-off command, which is a tool
-that this project needs and does not contain. Two commands build and check
-everything:
+You need the machine's EDA tools (ngspice, xschem, Magic, KLayout's Python
+module for the layout picture, the SKY130 kit under `PDK_ROOT`) and
+`signoff`, the project's sign-off command, which is a tool that this project
+needs and does not contain. These commands build and check everything:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf cells and runs the function bench at the typical corner, printing its figures |
+| `make` | netlists the leaf cells, draws the core and runs the function bench at the typical corner, printing its figures |
 | `make check` | runs pytest, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout` | draws integ_in and its subcells from `layout/integ_in.tcl` into `build/mag` and `build/gds` |
+| `make layout-png` | writes `doc/plots/integ_in_layout.png` from that GDS |
+| `make table` | remakes `javrel/code_table.csv` from the whole filter at tt, 27 °C and 1.8 V (about 8 minutes on 4 cores) |
+| `make crossings` | runs the block benches at the four corner crossings, outside CI |
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list
@@ -112,9 +175,13 @@ in `signoff/pending`, which CI prints.
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 The trim code is t = 32 · (coarse ones) + fine. Mid code t = 64
-(coarse 011, fine 00000) gives 40.1 kΩ per bank at tt, by the code table
-that `make table` simulates. Changing the code while
-the filter runs steps the output.
+(coarse 011, fine 00000) gives 40.1 kΩ per bank at tt. Changing the code
+while the filter runs steps the output.
+
+Each integrator cell (integ_in, integ) also brings out its op-amp's own
+outputs (oap, oan) beside its network's outputs (outp, outn), and the CMFB
+amplifier's output (cmo) beside the node it controls (cmc). The top joins
+each pair by a wire, and the loops bench puts its probes there.
 
 ## SPRB sizing
 
@@ -136,16 +203,26 @@ these bit counts and segments:
 | binary branches R_kl/2^i | 320, 160, 80, 40, 20 kΩ as drawn (160 to 10 units); the equations give R_kl = 312.7 kΩ and the whole-unit rounding raises it by 2.35% |
 
 The unit is one res_high_po_0p69 resistor of 2 kΩ, drawn as a separate
-instance, 338 units per bank.
+instance, 338 units per bank. Every switch is a native NMOS
+(nfet_03v3_nvt, L = 0.5 µm) whose gate is the trim pin: 48, 48 and 96 µm for
+the three coarse segments and 0.75 to 12 µm for the five branches. A native
+device keeps about 0.5 V of overdrive at the 0.81 V common mode of the slow
+corner, so it needs no PMOS, well or inverter, and its capacitance no longer
+moves the corner at the coarse boundaries (doc/failure-sprb-coarse-switch.rst).
 
 ## Trim procedure
 
 The tester sets t = 64 at 27 °C and 1.8 V, measures the −3 dB frequency
-f_mid, and programs the code whose ratio R(t)/R(64) in
-`javrel/code_table.csv` lies nearest to f_mid / 500 kHz
-(`python3 -m javrel.trim --fmid F`). A ratio beyond either end of the table
-is clamped to code 0 or 127 and reported as clamped. The table is generated
-by `make table` from the sprb cell at the typical corner.
+f_mid, and programs the code whose ratio f(t)/f(64) in
+`javrel/code_table.csv` lies nearest to 500 kHz / f_mid
+(`python3 -m javrel.trim --fmid F`). A target beyond either end of the
+table is clamped to code 0 or 127 and reported as clamped. The table is the
+whole filter's own −3 dB frequency at every code at tt, 27 °C and 1.8 V, with
+the drawn INT1, over its mid-code value. `make table` makes it through
+`signoff sim`, and its first line says so. It departs from the banks'
+resistance ratio R(64)/R(t) by up to 2.4% (at code 127), because the
+phase-lead resistors and the op-amps' bandwidth do not scale with the code,
+which is why the table is taken from the filter and not from the bank.
 
 ## Repository
 
@@ -153,8 +230,9 @@ by `make table` from the sprb cell at the typical corner.
 |---|---|
 | `xschem/` | leaf cells: opamp, sprb, bias |
 | `spice/` | integ_in, integ, the capacitor arrays and the top, javrel |
-| `bench/` | ngspice benches and the trim-search command benches |
-| `javrel/` | the SPRB sizing tool and the trim procedure |
-| `signoff/` | the sign-off configuration, the locked limits and `pending` |
+| `layout/` | the Magic script of the drawn core and the script of its picture |
+| `bench/` | ngspice benches, their included measurement pieces (`*.inc`), the command benches, and the configurations of the table and the crossings |
+| `javrel/` | the SPRB sizing tool, the trim procedure and the code table |
+| `signoff/` | the sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest, its cases and the planted faults |
-| `doc/` | the design review and the design-failure notes |
+| `doc/` | the design review, the corner crossings, the design-failure notes and the layout picture |
