@@ -136,9 +136,11 @@ CMFB sense resistors, guard rings and taps.
 
 signoff/integ_in.toml checks it: DRC clean in KLayout's and Magic's decks,
 LVS matched, 8.0 pF of extracted wiring capacitance, and its row met. Note
-that the extraction adds 646 and 637 fF between the top and bottom plate of
-each C1 beyond the MIM model's own capacitance (metal4 over the metal3
-bottom plate), so the drawn C1 is 4.9% larger than the schematic's. The
+that the extraction adds 646 and 637 fF of wiring capacitance between the
+top-plate and bottom-plate nets of each C1, beside the MIM devices' own, so
+the drawn C1 is 4.9% larger than the schematic's. Whether that is real
+coupling or a count of the plates' overlap that the MIM model already holds
+has not been checked. The
 filter's rows hold with it, and the code table, made with the drawn INT1,
 takes it in.
 
