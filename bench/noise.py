@@ -10,11 +10,14 @@ En sn cmin d 0 -0.5"""
 # The noise analysis's operating point fails to converge at 105 C when it starts
 # from the 27 C solution of the trim search, so the circuit is rebuilt first. A
 # reset restores the deck's sources, so the code is programmed again after it.
-# KLU breaks .noise, so this run uses the sparse solver.
+# KLU breaks .noise, so this run uses the sparse solver. The input-referred
+# density goes to noise_density.txt in the run folder, for the datasheet's plot.
 MEASURE = f"""reset
 {trimsearch.PROGRAM}
 option sparse
 noise v(outp,outn) vd dec 40 1k 500k
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
 setplot noise2
 let noise_uv = inoise_total*1e6
 print noise_uv"""
