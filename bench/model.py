@@ -144,6 +144,12 @@ def folder():
     return Path(os.environ["SIGNOFF_DIR"])
 
 
+def shown(path):
+    """A path inside the project, relative to its root."""
+    path = path.resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 # Measure the bank alone at every code
 def bank_step():
     data = folder() / "bank.txt"
@@ -224,7 +230,7 @@ def parameter_step(resistance, tau, fitted, transistor):
         "Javrel model parameters from block simulations (bench/model.py)",
         f"corner {os.environ['SIGNOFF_CORNER']}, process {os.environ['SIGNOFF_PROCESS']}{kit},"
         f" vdd {vdd:g} V, temp {temp:g} C",
-        f"runs {runs} in {folder()}",
+        f"runs {runs} in {shown(folder())}",
         "predictions: fc CODE (Hz) and gain_db KHZ at code 64, 1 kOhm source per side"])
     parameters = ladder.Parameters(r=resistance, tau=tau, header=header, **fitted).check()
     for code in PREDICTED_CODES:
