@@ -1,0 +1,19 @@
+# Real-number model
+
+MODEL_SOURCES := model/javrel_measure.sv model/javrel.sv
+MODEL_PARAMS := $(or $(wildcard model/params/*.params),tests/cases/model_design.params)
+
+.PHONY: model model-tb
+
+model: build/model/javrel_tb.vvp build/model/javrel_sweep.vvp
+
+build/model/%.vvp: model/%.sv $(MODEL_SOURCES) model/javrel_step.svh
+	@mkdir -p build/model
+	iverilog -g2012 -I model -o $@ $(MODEL_SOURCES) $<
+
+# Run the testbench on every parameter file, failing on the first FAIL
+model-tb: build/model/javrel_tb.vvp
+	@for params in $(MODEL_PARAMS); do \
+	  echo "model-tb $$params"; \
+	  vvp -n build/model/javrel_tb.vvp +javrel_params=$$params || exit 1; \
+	done
