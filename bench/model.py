@@ -253,10 +253,14 @@ def parameter_step(resistance, tau, fitted, transistor):
     return path
 
 
+# The model, its corner measurement and the sweep harness, as mk/model.mk builds them
+MODEL_SOURCES = ("model/javrel_measure.sv", "model/javrel.sv", "model/javrel_sweep.sv")
+
+
 def icarus(path):
     """The SystemVerilog model's corner per code, from its Icarus sweep in four slices."""
     image = folder() / "sweep.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "model/javrel.sv", "model/javrel_sweep.sv"],
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", "model", "-o", str(image), *MODEL_SOURCES],
                               cwd=ROOT, capture_output=True, text=True)
     print(compiled.stdout + compiled.stderr, flush=True)
     if compiled.returncode != 0:
@@ -277,18 +281,9 @@ def icarus(path):
     return modelfit.parse_rows("\n".join(run.stdout for run in done), "fc", range(ladder.CODES))
 
 
-def stand_in(path):
-    """The model's equations in the frequency domain, until the SystemVerilog sweep exists."""
-    parameters = ladder.read(path)
-    return {code: ladder.corner(parameters, code) for code in range(ladder.CODES)}
-
-
 def model_corners(path):
-    if (ROOT / "model" / "javrel_sweep.sv").is_file():
-        print("model: SystemVerilog model in Icarus (model/javrel_sweep.sv)")
-        return icarus(path)
-    print("model: frequency-domain stand-in (javrel.ladder.corner), model/javrel_sweep.sv not present")
-    return stand_in(path)
+    print("model: SystemVerilog model in Icarus (model/javrel_sweep.sv)")
+    return icarus(path)
 
 
 def main():

@@ -19,11 +19,11 @@
 //   C dv_c/dt = -i_b,  vg = y - v_c + Rz i_b
 //   tau_a dy/dt = -a0 vg - y,  tau_a = a0/(2 pi gbw)
 // It takes one RK4 stage per change of stage (1 to 4), with inputs that hold
-// the other integrators' outputs at the same stage point.
-module javrel_integrator #(
-  parameter real STEP = 2e-9
-) (
+// the other integrators' outputs at the same stage point, over a step that the
+// filter sets per code.
+module javrel_integrator (
   input  int  stage,
+  input  real step,
   input  real u1, g1,
   input  real u2, g2,
   input  real u3, g3,
@@ -46,7 +46,7 @@ module javrel_integrator #(
 
   // Terms that change only with the code or the parameters
   real g, bank_rate, charge_rate, gain_rate, loss_rate;
-  real half_step = STEP / 2.0, sixth_step = STEP / 6.0, full_step = STEP, two = 2.0;
+  real half_step, sixth_step, full_step, two = 2.0;
   always @(g1, g2, g3, tau, c, a0, gbw) begin
     g = g1 + g2 + g3;
     bank_rate = tau > 0.0 ? 1.0 / tau : 0.0;
@@ -78,9 +78,12 @@ module javrel_integrator #(
     dv = -current * charge_rate;
     dy = -gain_rate * vg - loss_rate * y_s;
 
-    // Take the stage
+    // Take the stage, over the step held for this RK4 step
     case (stage)
       1: begin
+        half_step = step / 2.0;
+        sixth_step = step / 6.0;
+        full_step = step;
         di_sum = di;
         dv_sum = dv;
         dy_sum = dy;
@@ -159,6 +162,7 @@ module javrel #(
   localparam int GAINS = 16;
   localparam real PI = 3.14159265358979323846;
   localparam real QUARTER = STEP * 1e9 / 4.0;
+  localparam int MOST_DIVISIONS = 4;
 
   // Parameters per integrator and per code
   real a0 [1:STAGES];
@@ -170,6 +174,9 @@ module javrel #(
 
   // Predictions, NaN where the file has none
   real fc_prediction [0:CODES-1];
+
+  // RK4 steps per model step at each code
+  int divisions [0:CODES-1];
   int gain_count = 0;
   real gain_khz [0:GAINS-1];
   real gain_db [0:GAINS-1];
@@ -182,6 +189,10 @@ module javrel #(
   real g_bank = 0.0, g_input = 0.0, tau_bank = 0.0;
   int code = 64;
   int stage = 0;
+  int substep = 0;
+  real quarter = QUARTER;
+  real step_now = STEP;
+  bit loaded = 1'b0;
 
   // Trim and supply state, with a count of trim errors for benches
   bit trim_legal = 1'b1;
@@ -274,27 +285,31 @@ module javrel #(
     return value;
   endfunction
 
-  // Refuse a step that RK4 cannot hold stable
+  // Divide the step where RK4 could not hold it stable
   // The fastest mode of each integrator is its bank current, at (1 + Rz G)/tau,
   // or its op-amp loop, at about 2 pi GBW. RK4 is stable to 2.78 times the step
-  // on the real axis, and 2 leaves room for the coupling between the two.
+  // on the real axis, and 2 leaves room for the coupling between the two. The
+  // banks' lag falls to about 0.3 ns at the highest codes, so those codes take
+  // the model step in 2 or 4 RK4 steps, and the others in one.
   task automatic check_step;
     real fastest, rate, g;
-    fastest = 0.0;
-    for (int k = 1; k <= STAGES; k++) begin
-      rate = 2.0 * PI * gbw[k] * (1.0 + 1.0 / a0[k]);
-      if (rate > fastest) fastest = rate;
-      for (int t = 0; t < CODES; t++) begin
+    for (int t = 0; t < CODES; t++) begin
+      fastest = 0.0;
+      for (int k = 1; k <= STAGES; k++) begin
+        rate = 2.0 * PI * gbw[k] * (1.0 + 1.0 / a0[k]);
+        if (rate > fastest) fastest = rate;
         g = k == 1 ? 1.0 / (r[t] / 2.0 + SOURCE_OHMS) + 2.0 / r[t] : 2.0 / r[t];
         rate = tau[t] > 0.0 ? (1.0 + rz[k] * g) / tau[t] : 0.0;
         if (rate > fastest) fastest = rate;
       end
+      divisions[t] = 1;
+      while (STEP / divisions[t] * fastest > 2.0 && divisions[t] < MOST_DIVISIONS) divisions[t] *= 2;
+      if (STEP / divisions[t] * fastest > 2.0)
+        $fatal(1, "javrel: step %g s is unstable at code %0d even in %0d parts, the smallest time constant in %s is %g s",
+               STEP, t, MOST_DIVISIONS, path, 1.0 / fastest);
     end
-    if (STEP * fastest > 2.0)
-      $fatal(1, "javrel: step %g s is unstable, the smallest time constant in %s is %g s (step at most twice that)",
-             STEP, path, 1.0 / fastest);
-    if (QUARTER * 1000.0 != $rtoi(QUARTER * 1000.0 + 0.5))
-      $fatal(1, "javrel: step %g s is not a whole number of 4 ps", STEP);
+    if (QUARTER * 1000.0 / MOST_DIVISIONS != $rtoi(QUARTER * 1000.0 / MOST_DIVISIONS + 0.5))
+      $fatal(1, "javrel: step %g s is not a whole number of %0d ps", STEP, 4 * MOST_DIVISIONS);
   endtask
 
   // Load the parameters
@@ -304,6 +319,9 @@ module javrel #(
     if (path == "") $fatal(1, "javrel: no parameter file, give +javrel_params=PATH");
     read_parameters(path);
     check_step();
+    quarter = QUARTER / divisions[code];
+    step_now = STEP / divisions[code];
+    loaded = 1'b1;
   end
 
   // Check the trim pins
@@ -347,35 +365,50 @@ module javrel #(
     return 32 * (int'(coarse[0]) + int'(coarse[1]) + int'(coarse[2])) + int'(fine);
   endfunction
 
-  // Step the RK4 stages, one every quarter step
-  always #(QUARTER) stage = stage % 4 + 1;
+  // Step the RK4 stages, four to an RK4 step
+  // The code, and with it the number of RK4 steps in a model step, changes only
+  // at the end of a whole model step, so that model steps stay on multiples of
+  // STEP for the benches.
+  always begin
+    wait (loaded);
+    #(quarter);
+    stage = stage % 4 + 1;
+    if (stage == 4) begin
+      substep++;
+      if (substep >= divisions[code]) begin
+        substep = 0;
+        if (trim_legal) code = code_of(trim_coarse, trim_fine);
+        quarter = QUARTER / divisions[code];
+      end
+    end
+  end
 
-  // Hold the input and the code for the next step
+  // Hold the input and the code for the next RK4 step
   // Taken at stage 4 by nonblocking assignment, so the integrators finish the
   // current step on the old values and start the next one on the new.
   always @(stage) if (stage == 4) begin
-    if (trim_legal) code = code_of(trim_coarse, trim_fine);
     vin <= inp - inn;
+    step_now <= STEP / divisions[code];
     g_bank <= 1.0 / r[code];
     g_input <= 1.0 / (r[code] / 2.0 + SOURCE_OHMS);
     tau_bank <= tau[code];
   end
 
   // Leapfrog wiring, a minus sign being a crossed pair in the circuit
-  javrel_integrator #(.STEP(STEP)) int1 (
-    .stage, .u1(vin), .g1(g_input), .u2(y1_stage), .g2(g_bank), .u3(-y2_stage), .g3(g_bank),
+  javrel_integrator int1 (
+    .stage, .step(step_now), .u1(vin), .g1(g_input), .u2(y1_stage), .g2(g_bank), .u3(-y2_stage), .g3(g_bank),
     .a0(a0[1]), .gbw(gbw[1]), .c(c[1]), .rz(rz[1]), .tau(tau_bank), .y(y1), .y_stage(y1_stage)
   );
-  javrel_integrator #(.STEP(STEP)) int2 (
-    .stage, .u1(y1_stage), .g1(g_bank), .u2(-y3_stage), .g2(g_bank), .u3(0.0), .g3(0.0),
+  javrel_integrator int2 (
+    .stage, .step(step_now), .u1(y1_stage), .g1(g_bank), .u2(-y3_stage), .g2(g_bank), .u3(0.0), .g3(0.0),
     .a0(a0[2]), .gbw(gbw[2]), .c(c[2]), .rz(rz[2]), .tau(tau_bank), .y(y2), .y_stage(y2_stage)
   );
-  javrel_integrator #(.STEP(STEP)) int3 (
-    .stage, .u1(y2_stage), .g1(g_bank), .u2(-y4_stage), .g2(g_bank), .u3(0.0), .g3(0.0),
+  javrel_integrator int3 (
+    .stage, .step(step_now), .u1(y2_stage), .g1(g_bank), .u2(-y4_stage), .g2(g_bank), .u3(0.0), .g3(0.0),
     .a0(a0[3]), .gbw(gbw[3]), .c(c[3]), .rz(rz[3]), .tau(tau_bank), .y(y3), .y_stage(y3_stage)
   );
-  javrel_integrator #(.STEP(STEP)) int4 (
-    .stage, .u1(y3_stage), .g1(g_bank), .u2(y4_stage), .g2(g_bank), .u3(0.0), .g3(0.0),
+  javrel_integrator int4 (
+    .stage, .step(step_now), .u1(y3_stage), .g1(g_bank), .u2(y4_stage), .g2(g_bank), .u3(0.0), .g3(0.0),
     .a0(a0[4]), .gbw(gbw[4]), .c(c[4]), .rz(rz[4]), .tau(tau_bank), .y(y4), .y_stage(y4_stage)
   );
 

@@ -22,8 +22,10 @@
   endtask
 
   // Wait to a point between two RK4 stages, where the model is still
+  // A model step holds up to four RK4 steps, so stages fall on multiples of
+  // STEP/16.
   task automatic align;
-    #(STEP * 1e9 - $realtime % (STEP * 1e9) + STEP * 1e9 / 8.0);
+    #(STEP * 1e9 - $realtime % (STEP * 1e9) + STEP * 1e9 / 32.0);
   endtask
 
   // Record the differential step response at one code from cleared states

@@ -219,22 +219,6 @@ def test_loads_match_the_top():
         assert model.loads().count(f" y{stage}p mid ") == count
 
 
-def test_stand_in_reads_the_parameter_file(tmp_path):
-    ohms = [40.1e3 * 2 ** ((64 - code) / 128) for code in range(ladder.CODES)]
-    parameters = ladder.Parameters(a0=list(A0), gbw=list(GBW), c=list(C), rz=list(RZ), r=ohms,
-                                   tau=[TAU64] * ladder.CODES, header="test")
-    path = tmp_path / "javrel.params"
-    ladder.write(parameters, path)
-    corners = model.stand_in(path)
-    assert sorted(corners) == list(range(ladder.CODES))
-    step, _ = modelfit.largest_step_pct(corners)
-    print(f"stand-in: {corners[64]:.0f} Hz at code 64, largest step {step:.3f}%")
-    assert 0.3 < step < 0.7
-    path.write_text(path.read_text().replace("r 5 ", "r 5 x"))
-    with pytest.raises(ladder.ParameterError):
-        model.stand_in(path)
-
-
 FAKE_SWEEP = """module javrel_sweep;
   string params;
   int first, last;
@@ -250,6 +234,7 @@ endmodule
 def test_icarus_sweep_is_joined_from_its_slices(tmp_path, monkeypatch):
     (tmp_path / "model").mkdir()
     (tmp_path / "model" / "javrel.sv").write_text("module javrel;\nendmodule\n")
+    (tmp_path / "model" / "javrel_measure.sv").write_text("package javrel_measure;\nendpackage\n")
     (tmp_path / "model" / "javrel_sweep.sv").write_text(FAKE_SWEEP)
     monkeypatch.setattr(model, "ROOT", tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
