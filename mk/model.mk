@@ -5,7 +5,7 @@ MODEL_PARAMS := $(or $(wildcard model/params/*.params),tests/cases/model_design.
 
 .PHONY: model model-tb
 
-model: build/model/javrel_tb.vvp build/model/javrel_sweep.vvp
+model: build/model/javrel_tb.vvp build/model/javrel_sweep.vvp build/model/javrel_response.vvp
 
 build/model/%.vvp: model/%.sv $(MODEL_SOURCES) model/javrel_step.svh
 	@mkdir -p build/model
@@ -17,3 +17,9 @@ model-tb: build/model/javrel_tb.vvp
 	  echo "model-tb $$params"; \
 	  vvp -n build/model/javrel_tb.vvp +javrel_params=$$params || exit 1; \
 	done
+
+# Corner at every code and the trimmed response at tt, slow and fast, into doc/runs
+# Too long for CI; the records name the revision that made them.
+.PHONY: model-records
+model-records:
+	python3 model/records.py

@@ -1,0 +1,336 @@
+# Javrel datasheet
+
+Javrel is the anti-alias filter in front of the ADC of a SKY130
+microcontroller, delivered as hard IP. It is a fully differential
+fourth-order Legendre (optimum-L) low-pass filter, built as an active-RC
+leapfrog of four integrators. After one production trim at 27 °C its −3 dB
+frequency is 500 kHz within ±3% at every process corner and supply. Every
+resistor of the ladder is a series-parallel resistor bank (SPRB) of
+res_high_po with native NMOS switches, and all twenty banks take one 8-bit
+trim word from the pins. The word scales every time constant together, so it
+moves the corner without changing the shape or the gain. The integrating
+capacitors are fixed cap_mim_m3_1 arrays. The IP contains no logic.
+
+## Design
+
+```
+                       bias: ibias in, four 10 uA sinks, vcm = VDD/2
+                         |            |            |            |
+            R/2  +----------+  R  +--------+  R  +--------+  R  +--------+
+  inp/inn --/\/--| INT1  C1 |-/\/-| INT2 C2 |-/\/-| INT3 C3 |-/\/-| INT4 C4 |--+-- outp/outn
+                 +----------+     +--------+     +--------+     +--------+  |   (2 pF ADC
+                   ^  |  ^   R      |   ^   R      |   ^   R      |   ^     |    load)
+                   +--+  +--/\/-----+   +--/\/-----+   +--/\/-----+   +--R--+
+                 own bank  (each integrator feeds its left neighbour back)  own bank
+
+  every R is one SPRB per side, all twenty on trim_coarse[2:0] and trim_fine[4:0]
+```
+
+Each integrator is an inverting active-RC integrator around a fully
+differential two-stage Miller op-amp with resistive-sense continuous-time
+common-mode feedback. Signs are set by crossing the differential wires, so
+with y1 to y4 the integrator outputs
+
+    y1 = -(2 vin + y1 - y2) / (s R C1)      y2 = -(y1 - y3) / (s R C2)
+    y3 = -(y2 - y4) / (s R C3)              y4 = -(y3 + y4) / (s R C4)
+
+and the output is y4, equal to the input at DC. INT1 takes the input through
+two banks in parallel (R/2) and its own output through one bank as the source
+termination. INT4 takes its own output as the load termination and drives
+the ADC. C1 to C4 are 13.10, 16.41, 12.37 and 9.07 pF, in the ratios of the
+optimum-L prototype. Each capacitor has its top plate on the virtual ground
+and a phase-lead resistor (527, 415, 550 and 749 Ω) from its bottom plate to
+the output, which cancels the lag of the op-amp's finite bandwidth and of
+the banks' switch capacitance. The bias cell turns the 10 µA reference into
+one tail current for each op-amp and makes vcm, the op-amps' common-mode
+reference, with a resistive divider of the supply.
+
+Each bank runs from its virtual-ground end b through three equal series
+segments (8 kΩ each), which the thermometer bits trim_coarse[0] to
+trim_coarse[2] bypass from the b end, then a parallel bank of a fixed
+14 kΩ leg and five binary branches (320 kΩ down to 20 kΩ) that
+trim_fine[4:0] switch in, then 18 kΩ to the input end a. The unit is one
+res_high_po_0p69 resistor of 2 kΩ, 338 units a bank. Every switch is a
+native NMOS whose gate is the trim pin.
+
+The schematics of the three leaf cells follow.
+
+![op-amp schematic](plots/opamp_schematic.png)
+
+![SPRB schematic](plots/sprb_schematic.png)
+
+![bias schematic](plots/bias_schematic.png)
+
+*The three leaf cells, exported by xschem (`make schematic-png`).*
+
+## Pins
+
+| Pin | Direction | Range | Description |
+|---|---|---|---|
+| inp, inn | input | common mode VDD/2, 1 Vppd | differential input, driven through the source impedance (1 kΩ per side in every bench) |
+| outp, outn | output | common mode vcm | differential output, for the ADC's 2 pF sampling capacitor per side |
+| trim_coarse[2:0] | input | 0 or VDD, static | thermometer part of the trim word (000, 001, 011, 111) |
+| trim_fine[4:0] | input | 0 or VDD, static | binary part of the trim word |
+| ibias | input | 10 µA into the pin | bias reference current |
+| vcm | output | VDD/2, about 117 kΩ source | monitor of the internal common-mode reference; must not be loaded |
+| vdd, vss | supply | 1.62 to 1.98 V | supply and ground |
+
+The trim code is t = 32 · (ones in trim_coarse) + trim_fine, from 0 (lowest
+corner) to 127 (highest). Any coarse pattern acts as its count of ones, so no
+code is illegal. Mid code t = 64 is trim_coarse 011 and trim_fine 00000.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply VDD | 1.62 to 1.98 V |
+| Temperature | −40 to 105 °C |
+| Bias reference | 10 µA into ibias |
+| Input common mode | VDD/2 in every bench; must stay above about 0.5 V at the slow corner |
+| Source impedance | 1 kΩ per side in every bench |
+| Load | 2 pF per side |
+
+The input common-mode limit comes from the op-amps' input pairs at the slow
+corner, by hand analysis of the plan. It has not been simulated, so treat it
+as a design figure. The 1 kΩ source costs 0.42 dB of gain against an ideal
+source, because it adds to the R/2 of the input banks.
+
+## Results
+
+Every limit below is the specification's, or the project's own where the
+second table says so. The corners are tt (1.8 V, 27 °C), slow (ss, 1.62 V,
+−40 °C, high R and C) and fast (ff, 1.98 V, 105 °C, low R and C). Each
+figure names its run, and the runs are listed at the end of this section.
+The schematic column has every block as its schematic with estimated wire
+loads. The extracted column has INT1 (the input integrator, one op-amp, its
+eight banks and C1) extracted from its layout, and INT2 to INT4 and the bias
+cell as schematics. The mismatch column gives the range over 10 fixed-seed
+samples with the extracted INT1.
+
+<!-- begin results -->
+*Generated by `doc/datasheet.py` from runs ff06e25-schematic and ff06e25-extracted (doc/runs/). Do not edit.*
+
+| Row | Limit | Schematic: tt, slow, fast | Extracted INT1: tt, slow, fast | Mismatch, extracted INT1 |
+|---|---|---|---|---|
+| Passband gain at 50 kHz, tt | -1 to 0.5 dB | -0.48, —, — | -0.48, —, — | — |
+| Passband gain at 50 kHz, every corner | -1 to 0.5 dB | -0.48, -0.456, -0.532 | -0.48, -0.46, -0.533 | — |
+| Rejection of 2 MHz against 50 kHz | ≥ 40 dB | 57.9, 65.1, 50.0 | 58.3, 65.5, 50.4 | — |
+| Start-up from the supply ramp | ≤ 20 µs | 6.46, 8.79, 5.41 | 6.47, 8.74, 5.42 | — |
+| DM loop phase margin, least of four op-amps | ≥ 45° | 65.5, 70.1, 58.1 | 65.5, 70.1, 58.1 | — |
+| CM loop phase margin, least of four op-amps | ≥ 45° | 67.7, 70.3, 62.9 | 66.9, 68.4, 62.9 | — |
+| Step settling to 1% | ≤ 12 µs | 5.67, 6.92, 4.56 | 5.71, 6.97, 4.59 | — |
+| Trimmed −3 dB frequency, 27 °C, 1.62 to 1.98 V | 485 to 515 kHz | 499.4 to 499.7, 499.4 to 499.7, 500.5 to 500.7 | 500.6 to 500.9, 501.5 to 501.9, 499.7 to 499.8 | — |
+| Trimmed −3 dB frequency, mismatch at tt | 485 to 515 kHz | — | — | tt 497.8 to 501.6 |
+| Trim reach below the mid-code corner | ≥ 18 % | 27.6, 27.6, 27.7 | 27.6, 27.6, 27.7 | — |
+| Trim reach above the mid-code corner | ≥ 18 % | 63.2, 62.7, 63.7 | 63.1, 62.7, 63.7 | — |
+| Largest step across a coarse boundary | ≤ 2.5 % | 0.544, 0.513, 0.567 | 0.587, 0.562, 0.62 | — |
+| Largest step across a coarse boundary, mismatch at tt | ≤ 2.5 % | — | — | tt 0.501 to 0.829 |
+| Input-referred noise, 1 kHz to 500 kHz, slow, 105 °C | ≤ 100 µV | —, 61.2, — | —, 61.3, — | — |
+| The same, stretch limit | ≤ 70 µV | —, 61.2, — | —, 61.3, — | — |
+| HD3, 1 Vppd at 50 kHz, trimmed | ≤ -55 dBc | -96.1, -90.0, -97.7 | -95.7, -90.1, -97.3 | — |
+| The same, stretch limit | ≤ -65 dBc | -96.1, -90.0, -97.7 | -95.7, -90.1, -97.3 | — |
+| Idle supply current, tt | ≤ 1.4 mA | 1.15, —, — | 1.15, —, — | — |
+<!-- end results -->
+
+The project's own rows, from the design review, ran in the same runs.
+
+<!-- begin own-rows -->
+*Generated by `doc/datasheet.py` from runs ff06e25-schematic and ff06e25-extracted (doc/runs/). Do not edit.*
+
+| Row | Limit | Schematic: tt, slow, fast | Extracted INT1: tt, slow, fast | Mismatch, extracted INT1 |
+|---|---|---|---|---|
+| Bank HD3 alone, ±0.25 V | ≤ -70 dBc | -113.7, -110.6, -117.3 | -113.7, -110.6, -117.3 | — |
+| Op-amp return to vcm from 0 V | ≤ 10 µs | 5.18, 5.73, 4.61 | 5.18, 5.73, 4.61 | — |
+| Whole filter return to vcm from 0 V | ≤ 20 µs | 5.23, 5.8, 5.04 | 5.11, 5.56, 4.94 | — |
+| vcm settling after the supply ramp | ≤ 2 µs | 0.587, 0.705, 0.471 | 0.587, 0.705, 0.471 | — |
+| Coarse-boundary step against the bank's own step | ≤ 0.5 % | 0.389, 0.366, 0.401 | 0.401, 0.385, 0.422 | — |
+| Passband shape against optimum-L, −40 to 105 °C, every supply | ≤ 0.3 dB | 0.0166 to 0.0638, 0.0634 to 0.184, 0.0962 to 0.213 | 0.0474 to 0.127, 0.135 to 0.254, 0.0555 to 0.164 | — |
+| Stopband shape against optimum-L (stretch) | ≤ 0.3 dB | 0.249 to 0.336 unmet (stretch), 0.554 to 0.655 unmet (stretch), 0.193 to 0.402 unmet (stretch) | 0.179 to 0.262, 0.57 to 0.649 unmet (stretch), 0.289 to 0.485 unmet (stretch) | — |
+| Code table error, 27 °C, 1.8 V | ≤ 0.4 % | 0.0433, 0.185, 0.351 | 6.22e-05, 0.218, 0.297 | — |
+| Trimmed corner, mismatch at slow and fast | 485 to 515 kHz | — | — | slow 496.6 to 501.4, fast 499.2 to 501.6 |
+| Coarse-boundary step, mismatch at slow and fast | ≤ 2.5 % | — | — | slow 0.469 to 0.807, fast 0.527 to 0.862 |
+| DC output offset, mismatch at tt | -10 to 10 mV | — | — | tt -4.92 to 3.87 |
+| DC output common mode against vcm, mismatch at tt | -30 to 30 mV | — | — | tt -4.18 to 7.78 |
+<!-- end own-rows -->
+
+The model rows compare the real-number model with the transistors at each
+corner, described under "Model" below.
+
+<!-- begin model-rows -->
+<!-- end model-rows -->
+
+The runs behind these tables are recorded in `doc/runs/`, named by the
+commit that they ran on:
+
+| Run | What ran |
+|---|---|
+| ff06e25-schematic | `signoff sim signoff/javrel.toml` with every filter and block bench, `--schematic --samples 0`, on commit ff06e25 (the circuits as in this release; the model bench did not exist yet) |
+| ff06e25-extracted | the same benches with INT1 extracted from its layout and the mismatch samples, on commit ff06e25 |
+| 3c2bd7a-noise-slow | the noise bench at the slow corner and 105 °C, extracted INT1, which also wrote the noise density |
+
+![response at each corner](plots/response.png)
+
+*Magnitude response of the trimmed filter at each corner, from the model.
+Made by `doc/plots.py` from the model's records (`make model-records`).*
+
+## Trim procedure
+
+The corner is trimmed once, at 27 °C and 1.8 V, by this procedure.
+
+1. Set t = 64 (trim_coarse 011, trim_fine 00000).
+2. Measure the −3 dB frequency f_mid of outp − outn, against its gain at
+   1 kHz.
+3. Compute the wanted ratio r = 500 kHz / f_mid.
+4. Pick the code t whose ratio f(t)/f(64) in the table below lies nearest to
+   r. Where r lies below the ratio of code 0 or above that of code 127, the
+   code is clamped to that end, and the die can't reach 500 kHz.
+5. Program t and keep it static. Changing the code while the filter runs
+   steps the output.
+
+`python3 -m javrel.trim --fmid F` does steps 3 and 4 and says whether it
+clamped. The table is the whole filter's own −3 dB frequency at every code at
+tt, 27 °C and 1.8 V, with the drawn INT1, divided by its mid-code value. It
+is not the banks' resistance ratio R(64)/R(t), from which it departs by up to
+2.4% at code 127, because the phase-lead resistors and the op-amps'
+bandwidth do not scale with the code.
+
+<!-- begin trim-table -->
+*Generated by `doc/datasheet.py` from javrel/code_table.csv. Do not edit.*
+
+| t | +0 | +1 | +2 | +3 | +4 | +5 | +6 | +7 |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 0.7236 | 0.7313 | 0.7382 | 0.7453 | 0.7510 | 0.7573 | 0.7628 | 0.7682 |
+| 8 | 0.7729 | 0.7781 | 0.7824 | 0.7868 | 0.7907 | 0.7950 | 0.7986 | 0.8023 |
+| 16 | 0.8053 | 0.8089 | 0.8120 | 0.8154 | 0.8180 | 0.8209 | 0.8234 | 0.8262 |
+| 24 | 0.8285 | 0.8312 | 0.8335 | 0.8359 | 0.8378 | 0.8401 | 0.8420 | 0.8441 |
+| 32 | 0.8394 | 0.8498 | 0.8592 | 0.8683 | 0.8768 | 0.8848 | 0.8926 | 0.8998 |
+| 40 | 0.9065 | 0.9134 | 0.9195 | 0.9255 | 0.9311 | 0.9369 | 0.9418 | 0.9469 |
+| 48 | 0.9516 | 0.9565 | 0.9608 | 0.9650 | 0.9689 | 0.9730 | 0.9768 | 0.9808 |
+| 56 | 0.9840 | 0.9874 | 0.9906 | 0.9939 | 0.9970 | 1.0001 | 1.0031 | 1.0059 |
+| 64 | 1.0000 | 1.0140 | 1.0280 | 1.0404 | 1.0532 | 1.0643 | 1.0758 | 1.0858 |
+| 72 | 1.0965 | 1.1058 | 1.1149 | 1.1237 | 1.1323 | 1.1400 | 1.1480 | 1.1552 |
+| 80 | 1.1627 | 1.1693 | 1.1762 | 1.1823 | 1.1886 | 1.1942 | 1.2001 | 1.2056 |
+| 88 | 1.2113 | 1.2161 | 1.2211 | 1.2257 | 1.2309 | 1.2354 | 1.2397 | 1.2435 |
+| 96 | 1.2396 | 1.2603 | 1.2817 | 1.3004 | 1.3216 | 1.3380 | 1.3566 | 1.3713 |
+| 104 | 1.3903 | 1.4038 | 1.4197 | 1.4319 | 1.4479 | 1.4592 | 1.4725 | 1.4833 |
+| 112 | 1.4979 | 1.5075 | 1.5197 | 1.5282 | 1.5404 | 1.5488 | 1.5592 | 1.5665 |
+| 120 | 1.5783 | 1.5855 | 1.5948 | 1.6011 | 1.6110 | 1.6171 | 1.6256 | 1.6313 |
+<!-- end trim-table -->
+
+![corner against code](plots/corner_code.png)
+
+*Corner against trim code at tt, slow and fast, from the model, and the code
+table's transistor points at tt. Made by `doc/plots.py`.*
+
+## Error budget of the trimmed corner
+
+The trimmed corner must lie within ±3% of 500 kHz. The terms below add
+linearly, each taken as its worst measured figure, except the tester's
+measurement error, which is an assumption that nothing here measures.
+
+<!-- begin budget -->
+*Generated by `doc/datasheet.py` from run ff06e25-extracted and javrel/code_table.csv. Do not edit.*
+
+| Term | Figure | Source |
+|---|---|---|
+| Quantisation, half the largest step of the code table | ±0.85% | javrel/code_table.csv |
+| Code table against the die, worst corner (row table_error) | ±0.30% | run ff06e25-extracted |
+| Supply, 1.62 to 1.98 V against 1.8 V, trimmed, worst corner | ±0.06% | run ff06e25-extracted |
+| Mismatch, 10 samples at tt, slow and fast, against the nominal die | ±1.03% | run ff06e25-extracted |
+| Tester's measurement of f_mid (assumed, not measured here) | ±0.50% | assumption |
+| Sum | ±2.73% | against ±3% |
+| Worst trimmed corner simulated, every corner, supply and sample | 0.67% from 500 kHz | run ff06e25-extracted |
+<!-- end budget -->
+
+## Untrimmed spread and drift
+
+The untrimmed corner is the mid-code corner at 27 °C and 1.8 V. The drift is
+the change of the trimmed corner from its 27 °C value at the same supply. The
+drift comes from the temperature coefficient of res_high_po, and the trim
+does not correct it: at 105 °C the trimmed corner lies just outside ±3%.
+
+<!-- begin drift -->
+*Generated by `doc/datasheet.py` from run ff06e25-extracted (doc/runs/). Do not edit.*
+
+| Corner | Untrimmed corner | Over mismatch | Code picked | Drift at −40 °C | Drift at 105 °C |
+|---|---|---|---|---|---|
+| tt | 461.3 kHz | 460.28 to 462.87 kHz (codes 70 to 71) | 71 | 2.25 to 2.27% | -3.54 to -3.5% |
+| slow | 366.4 kHz | 365.61 to 367.63 kHz (codes 102 to 103) | 103 | 2.25 to 2.26% | -3.54 to -3.53% |
+| fast | 601.4 kHz | 600.02 to 603.28 kHz (codes 24 to 26) | 25 | 2.2 to 2.24% | -3.5 to -3.45% |
+
+Figures from run ff06e25-extracted. The drift spans the three supplies, and the mismatch column 10 samples.
+<!-- end drift -->
+
+![drift](plots/drift.png)
+
+*Trimmed corner against temperature at each corner and supply, with the code
+trimmed at 27 °C and 1.8 V. Made by `doc/plots.py` from the extracted run.*
+
+## Noise, distortion, supply current and start-up
+
+These are in the results table above. The input-referred noise is integrated
+from 1 kHz to 500 kHz at the slow corner and 105 °C, where it is largest,
+with the procedure's code. HD3 is taken from a 1 Vppd 50 kHz input in
+transient. The supply current is taken in the idle window of the function
+bench, before the tones start. Start-up runs from the supply ramp with the
+input held at 0 V until the ramp ends, which is the hardest start.
+
+![noise density](plots/noise_density.png)
+
+*Input-referred noise density at the slow corner and 105 °C, trimmed. Made by
+`doc/plots.py` from the noise bench's `noise_density.txt`.*
+
+The loop margins are those of each op-amp in its own integrator, with the
+differential loop broken at the op-amp's outputs (oap, oan) and the
+common-mode loop at the cmo–cmc wire, at codes 0, 31, 64, 96 and 127.
+
+## vcm and the input common mode
+
+vcm is a monitor of the internal VDD/2 reference, whose source is the
+divider itself, about 117 kΩ. Never load it: a DC load or a sampling
+capacitor on vcm moves the common mode of all four op-amps. Drive the input
+at a common mode of VDD/2. The output common mode is vcm.
+
+## Layout
+
+![integ_in layout](plots/integ_in_layout.png)
+
+*integ_in as drawn by `layout/integ_in.tcl`, pictured by `make layout-png`.*
+
+The input integrator integ_in (one op-amp, its eight banks, the C1 pair and
+the two phase-lead resistors) is drawn, 387 × 263 µm (0.102 mm²). It is
+clean in KLayout's and Magic's DRC decks and matches its schematic in LVS
+(`signoff run signoff/integ_in.toml`). INT2 to INT4 and the bias cell are
+schematics, so the area of the whole filter is not known yet. The extraction
+adds about 640 fF between each C1's plate nets beside the MIM devices' own,
+so the drawn C1 is about 4.9% larger than the schematic's; the code table is
+made with the drawn INT1 and takes it in.
+
+## Model
+
+`model/javrel.sv` is a real-number SystemVerilog model of the filter with the
+top's pins, for chip simulations. It holds the leapfrog state equations of the
+four integrators: each op-amp as one pole (A0, GBW), each bank as its
+resistance R(t) per code with the lag that its switches add, and each
+feedback network as C in series with its phase-lead resistor. The parameters
+of one corner come from a file that the model bench (`bench/model.py`)
+writes from block simulations at that corner: the bank alone at every code,
+each op-amp in its own integrator, and C and the phase-lead resistor fitted
+to each integrator's response at 500 kHz. `model/params/` holds the files for
+tt, slow and fast, made by `make model-params`.
+
+To use it, compile `model/javrel.sv` with your testbench and give the file
+with `+javrel_params=model/params/tt.params`. Drive inp and inn as real
+voltages and the trim pins as logic. An X or Z on any trim pin is reported
+with `$error` and drives both outputs to NaN until the pins are legal again.
+
+The model leaves out noise, distortion, start-up, the supply (VDD only sets
+vcm), the input common mode, the loading of vcm, and the step that a code
+change gives while the filter runs. Its agreement with the transistors is
+held by rows model_agreement and trim_step_model above, and
+`model/javrel_tb.sv` is its self-checking testbench (`make model-tb`).
+
+## No logic, no digital flow
+
+The IP has no logic: the trim word goes straight from the pins to the switch
+gates. It therefore has no RTL, no synthesis and no OpenROAD flow.
