@@ -20,8 +20,8 @@ module integrator_case;
   string error;
 
   // Own output fed back through R_f, input through R_in
-  javrel_integrator #(.STEP(STEP)) dut (
-    .stage, .u1(vin), .g1(1.0 / r_in), .u2(y_stage), .g2(1.0 / r_f), .u3(0.0), .g3(0.0),
+  javrel_integrator dut (
+    .stage, .step(STEP), .u1(vin), .g1(1.0 / r_in), .u2(y_stage), .g2(1.0 / r_f), .u3(0.0), .g3(0.0),
     .a0, .gbw, .c, .rz, .tau, .y, .y_stage
   );
 
