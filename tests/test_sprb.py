@@ -11,7 +11,7 @@ from javrel import sprb
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = sorted((ROOT / "tests" / "cases").glob("sprb_*.txt"))
-SCHEMATIC = ROOT / "xschem" / "sprb.sch"
+NETLIST = ROOT / "build" / "xschem" / "sprb.spice"
 SYMBOL = ROOT / "xschem" / "sprb.sym"
 
 
@@ -93,37 +93,46 @@ def test_size_rejects_missing_span():
         sprb.size(40e3, None, 1.5, 4)
 
 
-# Schematic against the tool
+# Netlist against the tool
 
-def instances(text):
-    """(symbol, x, y, rotation, flip, attributes) of every component."""
-    found = []
-    for match in re.finditer(r"^C \{(\S+)\} (\S+) (\S+) (\S+) (\S+) \{(.*?)\}", text, re.M | re.S):
-        attributes = dict(re.findall(r"(\w+)=(\"[^\"]*\"|\S+)", match[6]))
-        found.append((match[1], float(match[2]), float(match[3]), int(match[4]), int(match[5]), attributes))
+def netlist():
+    """Cards of the sprb netlist that xschem writes, continuation lines joined."""
+    print(f"running make {NETLIST.relative_to(ROOT)}")
+    done = subprocess.run(["make", "-s", str(NETLIST.relative_to(ROOT))], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return NETLIST.read_text().replace("\n+", " ").splitlines()
+
+
+def instances(cards):
+    """name -> (nets, model, parameters) of every subcircuit call inside .subckt sprb."""
+    found = {}
+    for card in cards:
+        words = card.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        at = next(index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+        parameters = dict(word.split("=", 1) for word in words[at + 1:] if "=" in word)
+        assert words[0] not in found, f"{words[0]} twice"
+        found[words[0]] = (words[1:at], words[at], parameters)
     return found
 
 
-def test_schematic_matches_tool():
+def test_netlist_matches_tool():
     bank = sprb.size(40e3, 40, 1.5, 4)
     counts = sprb.units(bank)
-    parts = instances(SCHEMATIC.read_text())
-    print(f"{SCHEMATIC.name}: {len(parts)} components")
-
-    # Map label positions to nets
-    nets = {(x, y): attributes["lab"] for symbol, x, y, _, _, attributes in parts if symbol == "lab_pin.sym"}
+    parts = instances(netlist())
+    print(f"{NETLIST.name}: {len(parts)} instances")
 
     # Group unit resistors by segment and check that each is one unit
-    resistors = [part for part in parts if "res_high" in part[0]]
+    resistors = {name: part for name, part in parts.items() if "res_high" in part[1]}
     groups = {}
-    for symbol, x, y, rotation, flip, attributes in resistors:
-        assert symbol == "sky130_fd_pr/res_high_po_0p69.sym"
-        assert attributes.get("mult", "1") == "1" and "m" not in attributes
-        assert (rotation, flip) == (0, 0)
-        group = re.fullmatch(r"R(\w+?)_\d+", attributes["name"])[1]
-        ends = (nets[(x, y - 30)], nets[(x, y + 30)])
-        assert nets[(x - 20, y)] == "vss", attributes["name"]
-        groups.setdefault(group, []).append((attributes["L"], ends))
+    for name, (nets, model, parameters) in resistors.items():
+        assert model == "sky130_fd_pr__res_high_po_0p69", name
+        assert parameters.get("mult", "1") == "1" and parameters.get("m", "1") == "1", name
+        group = re.fullmatch(r"XR(\w+?)\[\d+\]", name)[1]
+        minus, plus, body = nets
+        assert body == "vss", name
+        groups.setdefault(group, []).append((parameters["L"], (plus, minus)))
     assert len({length for group in groups.values() for length, _ in group}) == 1
 
     # Each segment is one series chain of whole units between its nets
@@ -150,30 +159,35 @@ def test_schematic_matches_tool():
     print("units per segment:", {group: len(groups[group]) for group in sorted(groups)})
 
 
-def test_schematic_switch_bits():
-    text = SCHEMATIC.read_text()
+def test_netlist_switch_bits():
     bank = sprb.size(40e3, 40, 1.5, 4)
-    parts = instances(text)
-    nets = {(x, y): attributes["lab"] for symbol, x, y, _, _, attributes in parts if symbol == "lab_pin.sym"}
-    gates = {attributes["name"]: attributes for symbol, x, y, _, _, attributes in parts if "fet" in symbol}
-    assert all(attributes.get("mult", "1") == "1" for attributes in gates.values())
+    cards = netlist()
+    parts = instances(cards)
+    gates = {name[1:]: part for name, part in parts.items() if "fet" in part[1]}
+    assert all(parameters.get("mult", "1") == "1" and parameters.get("m", "1") == "1"
+               for _, _, parameters in gates.values())
 
     # Each NMOS switch takes its own bit and joins the nets of its segment or branch
-    places = {attributes["name"]: (x, y) for symbol, x, y, _, _, attributes in parts if "fet" in symbol}
     ends = ["b", "n1", "n2", "x"]
     for index in range(bank.segments):
-        x, y = places[f"MC{index}_n"]
-        assert nets[(x - 20, y)] == f"trim_coarse[{index}]"
-        assert {nets[(x + 20, y - 30)], nets[(x + 20, y + 30)]} == {ends[index], ends[index + 1]}
+        drain, gate, source, body = gates[f"MC{index}_n"][0]
+        assert gate == f"trim_coarse[{index}]"
+        assert {drain, source} == {ends[index], ends[index + 1]}
     for index in range(bank.m):
-        x, y = places[f"MF{index}_n"]
-        assert nets[(x - 20, y)] == f"trim_fine[{index}]"
-        assert {nets[(x + 20, y - 30)], nets[(x + 20, y + 30)]} == {"x", f"p{index}"}
+        drain, gate, source, body = gates[f"MF{index}_n"][0]
+        assert gate == f"trim_fine[{index}]"
+        assert {drain, source} == {"x", f"p{index}"}
     assert len([name for name in gates if re.fullmatch(r"MC\d_n", name)]) == bank.segments
     assert len([name for name in gates if re.fullmatch(r"MF\d_n", name)]) == bank.m
 
     # Fine switches scale with their branch conductance
-    widths = [float(gates[f"MF{index}_n"]["W"]) for index in range(bank.m)]
+    widths = [float(gates[f"MF{index}_n"][2]["W"]) for index in range(bank.m)]
+    print("fine switch widths:", widths)
     assert widths == sorted(widths) and widths[-1] > widths[0]
+
+    # Trim buses on the symbol and on the subcircuit
     symbol = SYMBOL.read_text()
     assert f"trim_coarse[{bank.segments - 1}:0]" in symbol and f"trim_fine[{bank.m - 1}:0]" in symbol
+    ports = next(card for card in cards if card.startswith(".subckt sprb ")).split()[2:]
+    for bus, width in (("trim_coarse", bank.segments), ("trim_fine", bank.m)):
+        assert [port for port in ports if port.startswith(bus + "[")] == [f"{bus}[{bit}]" for bit in reversed(range(width))]
