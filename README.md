@@ -157,6 +157,7 @@ needs and does not contain. These commands build and check everything:
 | `make check` | runs pytest, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make layout` | draws integ_in and its subcells from `layout/integ_in.tcl` into `build/mag` and `build/gds` |
 | `make layout-png` | writes `doc/plots/integ_in_layout.png` from that GDS |
+| `make schematic-png` | writes `doc/plots/opamp_schematic.png`, `sprb_schematic.png` and `bias_schematic.png` with xschem, which needs `xvfb-run` for its display |
 | `make table` | remakes `javrel/code_table.csv` from the whole filter at tt, 27 °C and 1.8 V (about 8 minutes on 4 cores) |
 | `make crossings` | runs the block benches at the four corner crossings, outside CI |
 
