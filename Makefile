@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists function check clean
 
-all: netlists function
+all: netlists model function
 
 -include mk/*.mk
 
@@ -29,6 +29,7 @@ function: netlists layout
 # Tests, every sign-off configuration, and the open items
 check: netlists layout
 	python3 -m pytest -q tests
+	$(MAKE) --no-print-directory model-tb
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
