@@ -3,13 +3,17 @@ Design review
 
 The plan was reviewed against the specification before design work began,
 and a second reading of the plan added three cases (S1 to S3). A review of
-the first cut on transistors added R6 to R12. Each finding below is a
+the first cut on transistors added R6 to R12, and the work on the
+real-number model added M1 to M4. Each finding below is a
 failing case, with its severity, the fix that the design carries, and the
 bench or test that covers it. The results column gives the figures of one
 `.ci/run` on a clean clone of commit 2be4d1d, at the corners tt, slow and fast
 in that order, unless it names another run. In that run INT1 is the cell
 extracted from its layout (capacitance only) and INT2 to INT4 and the bias
-cell are schematics with estimated wire loads.
+cell are schematics with estimated wire loads. The datasheet's runs on
+commit ff06e25 (doc/runs/), with the same circuits, give the same figures to
+the digits shown for the rows compared (start-up, loop margins, trimmed
+corner, table error, HD3 and bank HD3); the rest were not compared.
 
 .. list-table::
    :header-rows: 1
@@ -96,8 +100,8 @@ cell are schematics with estimated wire loads.
      - medium
      - vcm is a monitor output that must not be loaded, as the port table
        states.
-     - Port table in the README. The datasheet is not built yet, listed in
-       signoff/pending.
+     - Port table in the README and the datasheet's pin table and its
+       section on vcm and the input common mode.
    * - R6
      - The trim table was the bank's DC resistance, and the filter's corner
        departed from it by up to 2.1%, so a die trimmed near a coarse
@@ -168,6 +172,42 @@ cell are schematics with estimated wire loads.
        layout.
      - The planted fault cmfb_sense_swapped fails cm_loop_stability
        through INT2 to INT4 in the same run (check faults passed).
+
+   * - M1
+     - A model with one RK4 step of 2 ns stopped on every corner's
+       parameter file, because the banks' lag falls to 0.29 to 0.47 ns at
+       code 127.
+     - high
+     - The model divides its step into 2 or 4 RK4 steps at the codes that
+       need it (doc/failure-model-rk4-step.rst).
+     - ``make model-tb`` on the tt, slow and fast files in CI, and rows
+       model_agreement and trim_step_model through the model bench.
+   * - M2
+     - The model bench fits C and Rz of each integrator to its response at
+       500 kHz at mid code, so agreement at t = 64 alone would be near
+       circular.
+     - medium
+     - The agreement row takes the worst of t = 0, 64 and 127, where the
+       banks' resistance and lag differ by a factor of 2.3 and 9 from mid
+       code, and the transistor filter is simulated whole, not from the
+       fitted blocks.
+     - Row model_agreement: see the datasheet's model rows for the run.
+   * - M3
+     - Standing alone in the model bench, INT2 and INT3 have no DC
+       feedback, so their operating point holds only by the symmetry of
+       the schematic, and a mismatch sample could rail them.
+     - low
+     - None: the model rows run without mismatch samples. The fitted A0 of
+       INT2 and INT3 equals INT4's, which has DC feedback.
+     - Model bench output (A0 per integrator) in every sign-off run.
+   * - M4
+     - A model fault in the bank (two binary branches swapped) must move a
+       figure of the model.
+     - medium
+     - tests/faults/swapped_branch.patch swaps the unit counts of the
+       trim_fine[3] and trim_fine[4] branches.
+     - Its [[fault]] fails trim_step_model: 11.1% at tt in a hand run of
+       the model bench on the patched copy of commit 9985382.
 
 The points that the review of the first cut found sound (HD3 at the slow
 corner not a tolerance artefact, ``reset`` restoring the deck's temperature,

@@ -5,6 +5,7 @@ RUN_SCHEMATIC := ff06e25-schematic
 RUN_EXTRACTED := ff06e25-extracted
 RUN_NOISE := 3c2bd7a-noise-slow
 RUN_MODEL_RECORDS := 7214111
+RUN_MODEL := 9985382-model
 
 .PHONY: datasheet
 

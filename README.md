@@ -11,6 +11,11 @@ constant together and moves the corner without changing the shape or the
 gain. The integrating capacitors are fixed cap_mim_m3_1 arrays. The filter
 runs from 1.62 to 1.98 V at −40 to 105 °C.
 
+The user guide is the datasheet, `doc/datasheet.md`: pins, operating
+conditions, results, the trim procedure with its table, the error budget,
+drift, the layout and the real-number model. This README keeps the design
+records.
+
 ## Block diagram
 
 ```
@@ -66,7 +71,18 @@ are at tt (1.8 V, 27 °C), slow (ss, 1.62 V, −40 °C, high R and C) and fast
 | Input-referred noise, 1 kHz to 500 kHz, slow, 105 °C | ≤ 100 µV (stretch 70) | 61.2 µV | 61.3 µV |
 | HD3, 1 Vppd at 50 kHz, trimmed | ≤ −55 dBc (stretch −65) | −96.1, −90.0, −97.7 dBc | −95.7, −90.1, −97.3 dBc |
 | Idle supply current, tt | ≤ 1.4 mA | 1.147 mA | 1.147 mA |
-| Model corner and step over all codes | ≤ 2%, ≤ 2.5% | not built yet | not built yet |
+| Model corner against the transistors, t = 0, 64, 127 | ≤ 2% | — | 0.12, 0.05, 0.32% (run 9985382-model) |
+| Largest step over all 128 codes, model | ≤ 2.5% | — | 1.72, 1.73, 1.71% (run 9985382-model) |
+
+The two model rows are judged by the model bench (`bench/model.py`), which
+simulates the bank at every code, each op-amp in its own integrator and the
+whole filter at t = 0, 64 and 127, writes the model's parameter file, and
+runs `model/javrel.sv` in Icarus over all 128 codes. The figures above come
+from `signoff sim signoff/javrel.toml model` on commit 9985382, recorded in
+`doc/runs/9985382-model.csv`, with INT1 extracted. The model bench's planted
+fault, two binary branches of the bank swapped
+(`tests/faults/swapped_branch.patch`), raised the largest step to 11.1% at tt
+in a hand run on a patched copy of the same commit.
 
 The project's own rows ran in the same runs:
 
@@ -158,6 +174,11 @@ needs and does not contain. These commands build and check everything:
 | `make layout` | draws integ_in and its subcells from `layout/integ_in.tcl` into `build/mag` and `build/gds` |
 | `make layout-png` | writes `doc/plots/integ_in_layout.png` from that GDS |
 | `make schematic-png` | writes `doc/plots/opamp_schematic.png`, `sprb_schematic.png` and `bias_schematic.png` with xschem, which needs `xvfb-run` for its display |
+| `make model` | compiles the real-number model's testbench, corner sweep and response harness with Icarus |
+| `make model-tb` | runs the model's self-checking testbench on each file in `model/params/` (part of `make check`) |
+| `make model-params` | remakes `model/params/{tt,slow,fast}.params` through the model bench (about 2.5 minutes a corner) |
+| `make model-records` | records the model's corner at every code and its trimmed response at each corner in `doc/runs/`, outside CI |
+| `make datasheet` | rewrites the datasheet's generated tables and plots from the runs recorded in `doc/runs/` |
 | `make table` | remakes `javrel/code_table.csv` from the whole filter at tt, 27 °C and 1.8 V (about 8 minutes on 4 cores) |
 | `make crossings` | runs the block benches at the four corner crossings, outside CI |
 
@@ -237,5 +258,6 @@ which is why the table is taken from the filter and not from the bank.
 | `bench/` | ngspice benches, their included measurement pieces (`*.inc`), the command benches, and the configurations of the table and the crossings |
 | `javrel/` | the SPRB sizing tool, the trim procedure and the code table |
 | `signoff/` | the sign-off configurations, the locked limits and `pending` |
-| `tests/` | pytest, its cases and the planted faults |
-| `doc/` | the design review, the corner crossings, the design-failure notes and the layout picture |
+| `model/` | the real-number SystemVerilog model, its testbench, its sweep and response harnesses, the records script and the parameter files |
+| `tests/` | pytest, its cases, the model's test harnesses and the planted faults |
+| `doc/` | the datasheet and its table and plot scripts, the recorded runs (`doc/runs/`), the design review, the corner crossings, the design-failure notes and the plots |
