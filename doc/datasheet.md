@@ -90,9 +90,9 @@ code is illegal. Mid code t = 64 is trim_coarse 011 and trim_fine 00000.
 | Source impedance | 1 kΩ per side in every bench |
 | Load | 2 pF per side |
 
-The input common-mode limit comes from the op-amps' input pairs at the slow
-corner, by hand analysis of the plan. It has not been simulated, so treat it
-as a design figure. The 1 kΩ source costs 0.42 dB of gain against an ideal
+The input common-mode limit is a hand estimate of the headroom of the
+op-amps' input pairs at the slow corner, made when the design was planned.
+No bench here sweeps the input common mode, so treat it as a design figure. The 1 kΩ source costs 0.42 dB of gain against an ideal
 source, because it adds to the R/2 of the input banks.
 
 ## Results
