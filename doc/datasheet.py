@@ -188,7 +188,7 @@ def need(values, what):
     return values
 
 
-def budget(records, run):
+def budget(records, run, mismatch_run):
     """Error budget of the trimmed corner, each term from its row in the run."""
     ratio = trim.load_table()
     steps = [abs(ratio[code + 1] / ratio[code] - 1) * 100 for code in range(trim.CODES - 1)]
@@ -214,10 +214,10 @@ def budget(records, run):
         f"| Quantisation, half the largest step of the code table | ±{quantisation:.2f}% | javrel/code_table.csv |",
         f"| Code table against the die, worst corner (row table_error) | ±{table_error:.2f}% | run {run} |",
         f"| Supply, 1.62 to 1.98 V against 1.8 V, trimmed, worst corner | ±{supply:.2f}% | run {run} |",
-        f"| Mismatch, 10 samples at tt, slow and fast, against the nominal die | ±{mismatch:.2f}% | run {run} |",
+        f"| Mismatch, 10 samples at tt, slow and fast, against the nominal die | ±{mismatch:.2f}% | run {mismatch_run} |",
         f"| Tester's measurement of f_mid (assumed, not measured here) | ±{tester:.2f}% | assumption |",
         f"| Sum | ±{total:.2f}% | against ±3% |",
-        f"| Worst trimmed corner simulated, every corner, supply and sample | {worst:.2f}% from 500 kHz | run {run} |",
+        f"| Worst trimmed corner simulated, every corner, supply and sample | {worst:.2f}% from 500 kHz | runs {run} and {mismatch_run} |",
     ]
 
 
@@ -280,15 +280,17 @@ def main():
     parser.add_argument("--schematic", required=True, help="run record with every block as its schematic")
     parser.add_argument("--extracted", required=True, help="run record with the extracted INT1")
     parser.add_argument("--model", help="run record of the model bench")
+    parser.add_argument("--mismatch", help="run record whose mismatch samples the tables quote (default --extracted)")
     args = parser.parse_args()
     try:
         rows = load_rows()
-        runs = {name: load_values(name) for name in (args.schematic, args.extracted, args.model) if name}
+        mismatch = args.mismatch or args.extracted
+        runs = {name: load_values(name) for name in (args.schematic, args.extracted, args.model, mismatch) if name}
         text = DATASHEET.read_text()
         columns = [("Schematic: tt, slow, fast", args.schematic, False),
                    ("Extracted INT1: tt, slow, fast", args.extracted, False),
-                   ("Mismatch, extracted INT1", args.extracted, True)]
-        source = f"runs {args.schematic} and {args.extracted} (doc/runs/)"
+                   (f"Mismatch, extracted INT1, run {mismatch}", mismatch, True)]
+        source = f"runs {', '.join(dict.fromkeys((args.schematic, args.extracted, mismatch)))} (doc/runs/)"
         text = replace(text, "results", table(rows, RESULTS, runs, columns), source)
         text = replace(text, "own-rows", table(rows, OWN, runs, columns), source)
         if args.model:
@@ -296,8 +298,11 @@ def main():
             text = replace(text, "model-rows", table(rows, MODEL, runs, model_columns),
                            f"run {args.model} (doc/runs/)")
         text = replace(text, "trim-table", trim_table(), "javrel/code_table.csv")
-        text = replace(text, "budget", budget(runs[args.extracted], args.extracted),
-                       f"run {args.extracted} and javrel/code_table.csv")
+        # Nominal figures from the extracted run, samples from the mismatch run
+        merged = [record for record in runs[args.extracted] if "sample" not in record[2]]
+        merged += [record for record in runs[mismatch] if "sample" in record[2]]
+        text = replace(text, "budget", budget(merged, args.extracted, mismatch),
+                       f"runs {args.extracted} and {mismatch} and javrel/code_table.csv")
         text = replace(text, "drift", drift(runs[args.extracted], args.extracted, args.extracted),
                        f"run {args.extracted} (doc/runs/)")
         DATASHEET.write_text(text)

@@ -191,7 +191,8 @@ corner, table error, HD3 and bank HD3); the rest were not compared.
        banks' resistance and lag differ by a factor of 2.3 and 9 from mid
        code, and the transistor filter is simulated whole, not from the
        fitted blocks.
-     - Row model_agreement: see the datasheet's model rows for the run.
+     - Row model_agreement: 0.12, 0.05 and 0.32% in the CI run on commit
+       d42d2d7.
    * - M3
      - Standing alone in the model bench, INT2 and INT3 have no DC
        feedback, so their operating point holds only by the symmetry of
@@ -206,8 +207,8 @@ corner, table error, HD3 and bank HD3); the rest were not compared.
      - medium
      - tests/faults/swapped_branch.patch swaps the unit counts of the
        trim_fine[3] and trim_fine[4] branches.
-     - Its [[fault]] fails trim_step_model: 11.1% at tt in a hand run of
-       the model bench on the patched copy of commit 9985382.
+     - Its [[fault]] fails trim_step_model: 11.08 to 11.15% at tt, slow
+       and fast in the CI run on commit d42d2d7.
 
 The points that the review of the first cut found sound (HD3 at the slow
 corner not a tolerance artefact, ``reset`` restoring the deck's temperature,

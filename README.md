@@ -44,9 +44,15 @@ phase (doc/failure-integrator-excess-phase.rst).
 ## Results
 
 The extracted column comes from one `.ci/run` on a clean clone of commit
-2be4d1d, with an empty HOME: `signoff run signoff/javrel.toml` ended in
-SIGNOFF OPEN with only the two model rows open, and `signoff run
-signoff/integ_in.toml` in SIGNOFF PASS. In that run INT1 is the cell
+2be4d1d, with an empty HOME, and the mismatch rows and the model rows from
+one `.ci/run` on a clean clone of commit d42d2d7 (recorded in
+`doc/runs/d42d2d7-ci.csv`), in which `signoff run signoff/javrel.toml` and
+`signoff run signoff/integ_in.toml` both ended in SIGNOFF PASS. Between the
+two commits the leaf schematics were redrawn as the same circuits, and the
+d42d2d7 run gave the same nominal figures as the datasheet's run on ff06e25
+except the rejection at slow (65.465 against 65.466 dB). Its mismatch
+samples are new draws, because the redrawn bank names its unit instances
+differently. In that run INT1 is the cell
 extracted from its layout by Magic (capacitance only); INT2 to INT4 and the
 bias cell are schematics with estimated wire loads, which is why signoff
 labels the rows "on the schematic". The schematic column comes from
@@ -64,25 +70,25 @@ are at tt (1.8 V, 27 °C), slow (ss, 1.62 V, −40 °C, high R and C) and fast
 | CM loop phase margin, least of four op-amps and five codes | ≥ 45° | 67.7, 70.3, 62.9° | 66.9, 68.4, 62.9° |
 | Step settling to 1%, whole filter | ≤ 12 µs | 5.7, 6.9, 4.6 µs | 5.7, 7.0, 4.6 µs |
 | Trimmed −3 dB frequency, 27 °C, 1.62 to 1.98 V | 485 to 515 kHz | 499.4–499.7, 499.4–499.7, 500.5–500.7 kHz | 500.6–500.9, 501.5–501.9, 499.7–499.8 kHz |
-| Trimmed −3 dB frequency, 10 mismatch samples at tt | 485 to 515 kHz | not run | 497.8 to 501.6 kHz |
+| Trimmed −3 dB frequency, 10 mismatch samples at tt | 485 to 515 kHz | not run | 500.2 to 502.0 kHz |
 | Trim reach below / above the mid-code corner | ≥ 18% | 27.6 / 63.2, 27.6 / 62.7, 27.7 / 63.7% | 27.6 / 63.1, 27.6 / 62.7, 27.7 / 63.7% |
 | Largest step across a coarse boundary | ≤ 2.5% | 0.54, 0.51, 0.57% | 0.59, 0.56, 0.62% |
-| The same, 10 mismatch samples at tt | ≤ 2.5% | not run | 0.50 to 0.83% |
+| The same, 10 mismatch samples at tt | ≤ 2.5% | not run | 0.45 to 0.70% |
 | Input-referred noise, 1 kHz to 500 kHz, slow, 105 °C | ≤ 100 µV (stretch 70) | 61.2 µV | 61.3 µV |
 | HD3, 1 Vppd at 50 kHz, trimmed | ≤ −55 dBc (stretch −65) | −96.1, −90.0, −97.7 dBc | −95.7, −90.1, −97.3 dBc |
 | Idle supply current, tt | ≤ 1.4 mA | 1.147 mA | 1.147 mA |
-| Model corner against the transistors, t = 0, 64, 127 | ≤ 2% | — | 0.12, 0.05, 0.32% (run 9985382-model) |
-| Largest step over all 128 codes, model | ≤ 2.5% | — | 1.72, 1.73, 1.71% (run 9985382-model) |
+| Model corner against the transistors, t = 0, 64, 127 | ≤ 2% | — | 0.12, 0.05, 0.32% |
+| Largest step over all 128 codes, model | ≤ 2.5% | — | 1.72, 1.73, 1.71% |
 
 The two model rows are judged by the model bench (`bench/model.py`), which
 simulates the bank at every code, each op-amp in its own integrator and the
 whole filter at t = 0, 64 and 127, writes the model's parameter file, and
-runs `model/javrel.sv` in Icarus over all 128 codes. The figures above come
-from `signoff sim signoff/javrel.toml model` on commit 9985382, recorded in
-`doc/runs/9985382-model.csv`, with INT1 extracted. The model bench's planted
+runs `model/javrel.sv` in Icarus over all 128 codes. The figures above are the
+d42d2d7 run's, and `signoff sim signoff/javrel.toml model` on commit 9985382
+(`doc/runs/9985382-model.csv`) gave the same. The model bench's planted
 fault, two binary branches of the bank swapped
-(`tests/faults/swapped_branch.patch`), raised the largest step to 11.1% at tt
-in a hand run on a patched copy of the same commit.
+(`tests/faults/swapped_branch.patch`), raises the largest step to 11.08 to
+11.15% and fails trim_step_model in the d42d2d7 run.
 
 The project's own rows ran in the same runs:
 
@@ -97,10 +103,10 @@ The project's own rows ran in the same runs:
 | Stopband shape, 1.5 to 4 fc (stretch) | ≤ 0.3 dB | 0.34, 0.65, 0.40 dB | 0.26, 0.65, 0.48 dB, unmet at slow and fast |
 | Code table error, every fourth code and both sides of each boundary, 27 °C, 1.8 V | ≤ 0.4% | 0.04, 0.19, 0.35% | 0.0001, 0.22, 0.30% |
 | INT1 excess phase at 500 kHz, mid code (signoff/integ_in.toml) | ≤ 1° | 0.10, 0.13, 0.35° | 0.53, 0.36, 0.75° |
-| Trimmed corner, 10 mismatch samples at slow and at fast, 27 °C | 485 to 515 kHz | not run | 496.6 to 501.6 kHz |
-| Coarse-boundary step, 10 mismatch samples at slow and at fast | ≤ 2.5% | not run | 0.47 to 0.86% |
-| DC output offset, 10 samples at tt | ±10 mV | not run | −4.9 to +3.9 mV |
-| DC output common mode against vcm, 10 samples at tt | ±30 mV | not run | −4.2 to +7.8 mV |
+| Trimmed corner, 10 mismatch samples at slow and at fast, 27 °C | 485 to 515 kHz | not run | 496.6 to 502.0 kHz |
+| Coarse-boundary step, 10 mismatch samples at slow and at fast | ≤ 2.5% | not run | 0.43 to 0.74% |
+| DC output offset, 10 samples at tt | ±10 mV | not run | −5.0 to +3.4 mV |
+| DC output common mode against vcm, 10 samples at tt | ±30 mV | not run | −7.0 to +10.6 mV |
 
 The drift and spread are reported, not bound. Trimmed at 27 °C and 1.8 V,
 the corner moves by +2.2% at −40 °C and −3.5% at 105 °C at every corner and
@@ -109,15 +115,17 @@ and 482.3 to 484.1 kHz). At 105 °C that is just outside ±3%, which the
 stretch rows trimmed_corner_over_temperature and trimmed_drift print as
 unmet. The untrimmed mid-code corner at 27 °C and 1.8 V is 461.3 kHz at tt,
 366.4 kHz at slow (−20.6%) and 601.4 kHz at fast (+30.4%), and the trim
-picks codes 71, 103 and 25. Over the mismatch samples it is 460.3 to
-462.9 kHz at tt, 365.6 to 367.6 kHz at slow and 600.0 to 603.3 kHz at fast
-(codes 70 to 71, 102 to 103 and 24 to 26). The mid-code corner sits 7.7%
+picks codes 71, 103 and 25. Over the mismatch samples of the 2be4d1d run it
+is 460.3 to 462.9 kHz at tt, 365.6 to 367.6 kHz at slow and 600.0 to
+603.3 kHz at fast (codes 70 to 71, 102 to 103 and 24 to 26); the d42d2d7 run
+gives 460.5 to 462.5 kHz at tt. The mid-code corner sits 7.7%
 below 500 kHz at tt, where the plan aimed at 475 kHz, because the
 compensation took out the excess phase that had raised it; the trim still
 reaches 27.6% down and 62.7% up.
 
 The planted faults are caught in the same runs: the CMFB sense wired to the
-wrong side fails cm_loop_stability, and the dropped via between the C1 pair's
+wrong side fails cm_loop_stability, the swapped bank branches fail
+trim_step_model, and the dropped via between the C1 pair's
 top plates and the virtual ground fails LVS of integ_in.
 
 The open-loop HD3 of each op-amp, taken from its input error while the
@@ -127,10 +135,11 @@ to −56.3 dBc, and the loop gain at 150 kHz at mid code is at least 39.5,
 margin at fast, 58.1° for INT4 at codes 64 to 96, is under the plan's 60°
 target and above the 45° row.
 
-CI (`.ci/run`, which calls `make check`) took 2495 s on 8 cores for that
-run, against an aim of 30 minutes. The loops bench (about 13 minutes a
-corner, repeated by the CMFB fault) and the table bench with the extracted
-INT1 are the longest.
+CI (`.ci/run`, which calls `make check`) took 2495 s on 8 cores on 2be4d1d,
+and 3136 s on d42d2d7 with the model bench, its fault, the model's
+testbench (about 100 s a corner) and its pytest, against an aim of 30
+minutes. The loops bench (about 13 minutes a corner, repeated by the CMFB
+fault) and the table bench with the extracted INT1 are the longest.
 
 ## The drawn core
 
