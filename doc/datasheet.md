@@ -92,8 +92,10 @@ code is illegal. Mid code t = 64 is trim_coarse 011 and trim_fine 00000.
 
 The input common-mode limit is a hand estimate of the headroom of the
 op-amps' input pairs at the slow corner, made when the design was planned.
-No bench here sweeps the input common mode, so treat it as a design figure. The 1 kΩ source costs 0.42 dB of gain against an ideal
-source, because it adds to the R/2 of the input banks.
+No bench here sweeps the input common mode, so treat it as a design figure.
+The 1 kΩ source costs 0.42 dB of gain against an ideal source, because it
+adds to the R/2 of the input banks: the DC gain is R/(R + 2 Rs) by the
+ladder's equations (tests/test_ladder.py checks it).
 
 ## Results
 
@@ -202,7 +204,8 @@ The corner is trimmed once, at 27 °C and 1.8 V, by this procedure.
 clamped. The table is the whole filter's own −3 dB frequency at every code at
 tt, 27 °C and 1.8 V, with the drawn INT1, divided by its mid-code value. It
 is not the banks' resistance ratio R(64)/R(t), from which it departs by up to
-2.4% at code 127, because the phase-lead resistors and the op-amps'
+2.4% at code 127 (the committed table against the ideal bank of
+`javrel/sprb.py`, as the listed miss in tests/test_trim.py prints), because the phase-lead resistors and the op-amps'
 bandwidth do not scale with the code.
 
 <!-- begin trim-table -->
@@ -321,10 +324,13 @@ at a common mode of VDD/2. The output common mode is vcm.
 The input integrator integ_in (one op-amp, its eight banks, the C1 pair and
 the two phase-lead resistors) is drawn, 387 × 263 µm (0.102 mm²). It is
 clean in KLayout's and Magic's DRC decks and matches its schematic in LVS
-(`signoff run signoff/integ_in.toml`). INT2 to INT4 and the bias cell are
+(`signoff run signoff/integ_in.toml` in the CI run of d42d2d7). INT2 to INT4 and the bias cell are
 schematics, so the area of the whole filter is not known yet. The extraction
-adds about 640 fF between each C1's plate nets beside the MIM devices' own,
-so the drawn C1 is about 4.9% larger than the schematic's; the code table is
+in the CI run of commit 2be4d1d added 646 and 637 fF between each C1's plate
+nets beside the MIM devices' own, so the drawn C1 is about 4.9% larger than
+the schematic's (the layout has not changed since; the model bench's fitted
+C1 at tt is 13.69 pF, 4.5% above the 13.10 pF drawn, though that fit also
+takes in what the model leaves out); the code table is
 made with the drawn INT1 and takes it in.
 
 ## Model
