@@ -18,6 +18,10 @@ Vf3 f3 0 0
 Vf2 f2 0 0
 Vf1 f1 0 0
 Vf0 f0 0 0
+
+* Legendre mode, enabled
+Vmode mode 0 0
+Venable enable 0 {vdd}
 .csparam trim_level={vdd}
 
 * Input through 1 kOhm per side at vdd/2
@@ -26,7 +30,7 @@ Vsn sn 0 dc {vdd/2} ac 0.5 180
 Rsp sp inp 1k
 Rsn sn inn 1k
 
-Xdut inp inn outp outn c2 c1 c0 f4 f3 f2 f1 f0 ibias vcm_monitor vdd vss javrel
+Xdut inp inn outp outn c2 c1 c0 f4 f3 f2 f1 f0 mode enable ibias vcm_monitor vdd vss javrel
 
 * ADC sampling capacitors
 Clp outp 0 2p

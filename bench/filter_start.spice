@@ -15,7 +15,7 @@ Rsp sp inp 1k
 Rsn sn inn 1k
 
 * Filter at mid code t = 64
-Xdut inp inn outp outn 0 vdd vdd 0 0 0 0 0 ibias vcm_monitor vdd vss javrel
+Xdut inp inn outp outn 0 vdd vdd 0 0 0 0 0 0 vdd ibias vcm_monitor vdd vss javrel
 
 * ADC sampling capacitors
 Clp outp 0 2p

@@ -20,7 +20,7 @@ Rsn sn inn 1k
 
 * INT1 with INT2's output held at vcm, its wires closed as in the top
 Xint1 inp inn vcm vcm y1p y1n y1p y1n cm cm vcm ib
-+ 0 vdd vdd 0 0 0 0 0 vdd vss integ_in
++ 0 vdd vdd 0 0 0 0 0 0 vdd vss integ_in
 
 * INT2's input banks as its load, their far ends at a virtual ground
 Xload_p y1p vcm 0 vdd vdd 0 0 0 0 0 vdd vss sprb

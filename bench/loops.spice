@@ -18,6 +18,9 @@ Vf3 f3 0 0
 Vf2 f2 0 0
 Vf1 f1 0 0
 Vf0 f0 0 0
+
+* Legendre mode
+Vmode mode 0 0
 .csparam trim_level={vdd}
 
 * Input through 1 kOhm per side at vdd/2, with a 1 Vppd 50 kHz tone for the transient
@@ -30,13 +33,13 @@ Rsn sn inn 1k
 * and its network's outputs, and between cmo and cmc, left open for the probes
 Xbias ibias bias3 bias2 bias1 bias0 vcm vdd vss bias
 Xint1 inp inn y2n y2p y1p y1n a1p a1n cmo1 cmc1 vcm bias0
-+ c2 c1 c0 f4 f3 f2 f1 f0 vdd vss integ_in
++ c2 c1 c0 f4 f3 f2 f1 f0 mode vdd vss integ_in
 Xint2 y1p y1n y3n y3p y2p y2n a2p a2n cmo2 cmc2 vcm bias1
-+ c2 c1 c0 f4 f3 f2 f1 f0 vdd vss integ w=22.49
++ c2 c1 c0 f4 f3 f2 f1 f0 mode vdd vss integ stage=2
 Xint3 y2p y2n y4n y4p y3p y3n a3p a3n cmo3 cmc3 vcm bias2
-+ c2 c1 c0 f4 f3 f2 f1 f0 vdd vss integ w=19.51
++ c2 c1 c0 f4 f3 f2 f1 f0 mode vdd vss integ stage=3
 Xint4 y3p y3n y4p y4n y4p y4n a4p a4n cmo4 cmc4 vcm bias3
-+ c2 c1 c0 f4 f3 f2 f1 f0 vdd vss integ w=16.69
++ c2 c1 c0 f4 f3 f2 f1 f0 mode vdd vss integ stage=4
 
 * ADC sampling capacitors
 Clp y4p 0 2p

@@ -91,10 +91,10 @@ Vdn dn 0 dc {{vdd/2}} ac 0.5 180
 
 * Each integrator driven at its first input, its other inputs at vdd/2
 * (INT4's second input is its own output, as in the filter)
-Xint1 dp dn mid mid y1p y1n y1p y1n cm1 cm1 vcm bias0 {trim} vdd vss integ_in
-Xint2 dp dn mid mid y2p y2n y2p y2n cm2 cm2 vcm bias1 {trim} vdd vss integ w=22.49
-Xint3 dp dn mid mid y3p y3n y3p y3n cm3 cm3 vcm bias2 {trim} vdd vss integ w=19.51
-Xint4 dp dn y4p y4n y4p y4n y4p y4n cm4 cm4 vcm bias3 {trim} vdd vss integ w=16.69
+Xint1 dp dn mid mid y1p y1n y1p y1n cm1 cm1 vcm bias0 {trim} 0 vdd vss integ_in
+Xint2 dp dn mid mid y2p y2n y2p y2n cm2 cm2 vcm bias1 {trim} 0 vdd vss integ stage=2
+Xint3 dp dn mid mid y3p y3n y3p y3n cm3 cm3 vcm bias2 {trim} 0 vdd vss integ stage=3
+Xint4 dp dn y4p y4n y4p y4n y4p y4n cm4 cm4 vcm bias3 {trim} 0 vdd vss integ stage=4
 
 * Loads that each output drives in the filter
 {loads}

@@ -11,7 +11,7 @@ Ib ib 0 10u
 
 * Op-amp in the product's INT4 cell at mid code, INT3's outputs held at vcm
 Xint4 vcm vcm outp outn outp outn outp outn cm cm vcm ib
-+ 0 vdd vdd 0 0 0 0 0 vdd 0 integ w=16.69
++ 0 vdd vdd 0 0 0 0 0 0 vdd 0 integ stage=4
 Cadcp outp 0 2p
 Cadcn outn 0 2p
 

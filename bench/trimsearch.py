@@ -83,13 +83,17 @@ Vf2 f2 0 0
 Vf1 f1 0 0
 Vf0 f0 0 0
 
+* Legendre mode, enabled
+Vmode mode 0 0
+Venable enable 0 {{vdd}}
+
 * Input through 1 kOhm per side about vdd/2
 Vcm cmin 0 {{vdd/2}}
 {source}
 Rsp sp inp 1k
 Rsn sn inn 1k
 
-Xdut inp inn outp outn c2 c1 c0 f4 f3 f2 f1 f0 ibias vcm_monitor vdd vss javrel
+Xdut inp inn outp outn c2 c1 c0 f4 f3 f2 f1 f0 mode enable ibias vcm_monitor vdd vss javrel
 
 * ADC sampling capacitors
 Clp outp 0 2p

@@ -10,7 +10,7 @@
 * termination, and fbp/fbn carry INT2's output, already crossed at the top.
 .subckt integ_in inp inn fbp fbn outp outn oap oan cmo cmc vcm ibias
 + trim_coarse[2] trim_coarse[1] trim_coarse[0]
-+ trim_fine[4] trim_fine[3] trim_fine[2] trim_fine[1] trim_fine[0] vdd vss
++ trim_fine[4] trim_fine[3] trim_fine[2] trim_fine[1] trim_fine[0] bessel vdd vss
 
 * Op-amp
 * Its outputs (oap, oan) and its CMFB output and control (cmo, cmc) are
@@ -35,6 +35,13 @@ Xfbn fbn vgp trim_coarse[2] trim_coarse[1] trim_coarse[0] trim_fine[4] trim_fine
 * C1 pair, top plate on the virtual ground
 XC1p vgn platep cint1
 XC1n vgp platen cint1
+
+* Bessel sub-arrays, switched in with bessel high
+* C1 grows by 1.432 to the Bessel set's g1 x 8.376 pF = 18.77 pF: eight
+* units of 18.68 um add 5.67 pF per side.
+Xmode bessel legendre vdd vss modeinv
+XC1bp vgn platep bessel legendre vss csub w=18.68
+XC1bn vgp platen bessel legendre vss csub w=18.68
 
 * Phase-lead resistors, bottom plate to output
 * Sized as in integ, Rz C1 = 1/(2 pi GBW beta) + 1.7 ns, with GBW = 34.7 MHz
