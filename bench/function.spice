@@ -1,5 +1,6 @@
 Javrel function bench
-* Power-up, idle current, then 50 kHz and 2 MHz tones at mid code
+* Power-up, idle current, then 50 kHz and 2 MHz tones at mid code, in
+* Legendre mode and then in Bessel mode
 
 .param vdd=1.8
 .param a50=0.25 a2m=0.5
@@ -21,8 +22,12 @@ Vt2mn sn t50n SIN(0 {-a2m/2} 2meg 25u)
 Rsp sp inp 1k
 Rsn sn inn 1k
 
+* Mode pin, Legendre (gain 0) until the control section selects Bessel
+* It follows the supply, as a pin driven by the chip's own logic would.
+Emode mode 0 vdd 0 0
+
 * Filter at mid code t = 64 (coarse 011, fine 00000)
-Xdut inp inn outp outn 0 vdd vdd 0 0 0 0 0 0 vdd ibias vcm_monitor vdd vss javrel
+Xdut inp inn outp outn 0 vdd vdd 0 0 0 0 0 mode vdd ibias vcm_monitor vdd vss javrel
 
 * ADC sampling capacitors
 Clp outp 0 2p
@@ -36,43 +41,25 @@ Bcm cm 0 V = (v(outp) + v(outn))/2
 save dm cm vcm_monitor vdd#branch
 tran 2n 65u 0 10n
 
-* Settle from power-up: common mode within 10 mV of vcm, difference within 5 mV of its idle value
-meas tran dm_idle avg v(dm) from=22u to=25u
-let t_begin = 0
-let t_end = 24.9u
-let error = abs(v(cm) - v(vcm_monitor))
-let band = 10m
-.include settling.inc
-let t_cm = settled_at
-let error = abs(v(dm) - dm_idle)
-let band = 5m
-.include settling.inc
-let t_dm = settled_at
-if (t_cm ge 0) and (t_dm ge 0)
-  let settle_us = max(t_cm, t_dm)*1e6
+.include function.inc
+if settle_us ge 0
   print settle_us
 else
   echo "settle_us = nan"
 end
+print idd_ma gain_db rejection_db
 
-* Idle supply current
-meas tran i_idle avg vdd#branch from=20u to=25u
-let idd_ma = -i_idle*1e3
-print idd_ma
-
-* Tone amplitudes over one 50 kHz period, 20 us after the tones start
-* The source amplitudes repeat a50 and a2m, which .control can't read.
-let signal = v(dm)
-let t_start = 45u
-let t_stop = 65u
-let fundamental = 50e3
-.include harmonics.inc
-let amp50 = h1
-let fundamental = 2e6
-.include harmonics.inc
-let amp2m = h1
-let gain_db = 20*log10(amp50/0.25)
-let rejection_db = gain_db - 20*log10(amp2m/0.5)
-print gain_db rejection_db
+* Bessel mode, from power-up again
+alter Emode gain = 1
+tran 2n 65u 0 10n
+.include function.inc
+if settle_us ge 0
+  echo "bessel_settle_us = $&settle_us"
+else
+  echo "bessel_settle_us = nan"
+end
+echo "bessel_idd_ma = $&idd_ma"
+echo "bessel_gain_db = $&gain_db"
+echo "bessel_rejection_db = $&rejection_db"
 .endc
 .end

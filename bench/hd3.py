@@ -11,6 +11,14 @@ let fundamental = 50e3
 let t_start = 40u
 let t_stop = 60u
 {trimsearch.include("harmonics.inc")}
-print hd3_dbc"""
+print hd3_dbc
+
+* The same in Bessel mode, trimmed with its own code
+{trimsearch.bessel_trim_lines(trimsearch.trim.load_table())}
+tran 2n 60u 0 20n
+let signal = v(outp) - v(outn)
+{trimsearch.include("harmonics.inc")}
+let bessel_hd3_dbc = hd3_dbc
+print bessel_hd3_dbc"""
 
 trimsearch.run("hd3", SOURCE, MEASURE)

@@ -20,6 +20,20 @@ setplot noise1
 wrdata noise_density.txt inoise_spectrum
 setplot noise2
 let noise_uv = inoise_total*1e6
-print noise_uv"""
+print noise_uv
+
+* The same in Bessel mode, trimmed with its own code, after another rebuild
+{trimsearch.bessel_trim_lines(trimsearch.trim.load_table())}
+reset
+let code = bessel_code
+{trimsearch.PROGRAM}
+alter Vmode dc = $&trim_level
+option sparse
+noise v(outp,outn) vd dec 40 1k 500k
+setplot noise3
+wrdata bessel_noise_density.txt inoise_spectrum
+setplot noise4
+let bessel_noise_uv = inoise_total*1e6
+print bessel_noise_uv"""
 
 trimsearch.run("noise", SOURCE, MEASURE)

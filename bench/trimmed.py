@@ -29,4 +29,32 @@ print fc_khz fc27_khz drift_pct
 {trimsearch.include("shape.inc")}
 print shape_pass_db shape_stop_db"""
 
+# Bessel mode, first with the Legendre code still programmed, then trimmed in its own mode
+MEASURE += f"""
+
+* Bessel corner with the Legendre code
+alter Vmode dc = $&trim_level
+{trimsearch.corner("legendre_code_fc")}
+let bessel_legendre_code_fc_khz = legendre_code_fc/1e3
+print bessel_legendre_code_fc_khz
+{trimsearch.bessel_trim_lines(trimsearch.trim.load_table())}
+* Bessel corner, shape and group delay with the Bessel code
+ac dec 40 1k 3meg
+let response = v(outp) - v(outn)
+{trimsearch.include("corner.inc")}
+if fc le 0
+  echo "corner: no -3 dB frequency found"
+  quit 1
+end
+let bessel_fc_khz = fc/1e3
+{trimsearch.include("bessel.inc")}
+let bessel_shape_pass_db = bessel_pass_db
+let bessel_gd_var_pct = gd_var_pct
+let bessel_gd0_ns = gd0_ns
+if (bessel_pass_db lt 0) or (gd_var_pct lt 0)
+  echo "bessel: no shape or group delay, pass $&bessel_pass_db dB, delay $&gd_var_pct %"
+  quit 1
+end
+print bessel_fc_khz bessel_shape_pass_db bessel_gd_var_pct bessel_gd0_ns"""
+
 trimsearch.run("trimmed", SOURCE, MEASURE)

@@ -30,11 +30,11 @@ end
 let {name} = fc"""
 
 
-def search(ratios, target_hz=F_TARGET):
-    """Control lines that pick the code whose f(t)/f(64) lies nearest to target/fmid, into code and clamped."""
+def search(ratios, target_hz=F_TARGET, fmid="fmid"):
+    """Control lines that pick the code whose f(t)/f(64) lies nearest to target over the vector fmid, into code and clamped."""
     values = " ".join(f"{value:.9f}" for value in ratios)
     return f"""compose ratio values {values}
-let target = {target_hz}/fmid
+let target = {target_hz}/{fmid}
 let code = 0
 let error = 1e9
 let t = 0
@@ -109,6 +109,7 @@ save outp outn {saves}
 TRIM = """
 * Measure the corner at mid code, 27 C and 1.8 V, as the tester does
 {tester}
+alter Vmode dc = 0
 let code = 64
 {program}
 {corner}
@@ -128,6 +129,37 @@ print code clamped
 def point():
     """Supply and temperature of the point that signoff runs, from its environment."""
     return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+
+
+# The same procedure in Bessel mode, with its own mid-code corner and code
+BESSEL_TRIM = """
+* Measure the Bessel corner at mid code, 27 C and 1.8 V
+{tester}
+alter Vmode dc = $&trim_level
+let code = 64
+{program}
+{corner}
+let bessel_fmid_khz = bessel_fmid/1e3
+print bessel_fmid_khz
+
+* Pick the Bessel code from the same table
+{search}
+let bessel_code = code
+let bessel_clamped = clamped
+print bessel_code bessel_clamped
+
+* Program it at the point's supply and temperature
+{point}
+alter Vmode dc = $&trim_level
+{program}
+"""
+
+
+def bessel_trim_lines(table):
+    """Control lines of the production trim in Bessel mode, which leave the filter at the point's conditions."""
+    vdd, temp = point()
+    return BESSEL_TRIM.format(tester=conditions(1.8, 27), program=PROGRAM, corner=corner("bessel_fmid"),
+                              search=search(table, fmid="bessel_fmid"), point=conditions(vdd, temp))
 
 
 def trim_lines(table):

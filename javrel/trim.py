@@ -14,6 +14,9 @@ CODES = 128
 MID_CODE = 64
 TARGET_HZ = 500e3
 
+# Level of the bessel pin in each mode; each mode is trimmed from its own f_mid through the same table
+MODES = {"legendre": 0, "bessel": 1}
+
 
 class TableError(ValueError):
     pass
@@ -94,7 +97,9 @@ class Parser(argparse.ArgumentParser):
 
 def main(argv=None):
     parser = Parser(prog="python3 -m javrel.trim", description="Pick the trim code from f_mid at code 64.")
-    parser.add_argument("--fmid", type=float, help="corner measured at code 64, 27 C, 1.8 V, in Hz")
+    parser.add_argument("--fmid", type=float, help="corner measured at code 64, 27 C, 1.8 V, in Hz, in the mode to trim")
+    parser.add_argument("--mode", choices=MODES, default="legendre",
+                        help="mode that f_mid was measured in and the code is for (default legendre)")
     parser.add_argument("--table", type=Path, default=TABLE, help="code table (default javrel/code_table.csv)")
     parser.add_argument("--target", type=float, default=TARGET_HZ, help="wanted corner in Hz (default 500e3)")
     parser.add_argument("--from-log", type=Path, help="write the table from the output of bench/table.py --all")
@@ -113,6 +118,7 @@ def main(argv=None):
         print(f"trim: error: {problem}", file=sys.stderr)
         return 2
     coarse, fine = divmod(code, 32)
+    print(f"mode = {args.mode}, bessel = {MODES[args.mode]}")
     print(f"code = {code}")
     print(f"trim_coarse = {'1' * coarse:0>3}, trim_fine = {fine:05b}")
     print(f"clamped = {'yes' if clamped else 'no'}")

@@ -11,6 +11,7 @@ BENCH = Path(__file__).resolve().parent.parent / "bench"
 # Optimum-L (Legendre) and Butterworth fourth-order ladders, 1 ohm terminations
 LEGENDRE = (1.5644, 1.9585, 1.4768, 1.0827)
 BUTTERWORTH = (0.7654, 1.8478, 1.8478, 0.7654)
+BESSEL = (2.2404, 1.0815, 0.6725, 0.2334)
 
 
 def ngspice(tmp_path, deck):
@@ -155,6 +156,64 @@ def test_shape_of_butterworth_ladder(tmp_path):
     assert values["shape_pass_db"] == pytest.approx(passband, abs=0.02)
     assert values["shape_stop_db"] == pytest.approx(stopband, abs=0.05)
     assert values["shape_pass_db"] > 0.3
+
+
+# Bessel shape and group delay
+def bessel_deck(elements, sweep="ac dec 40 1k 3meg"):
+    return f"""ladder Bessel shape
+{ladder(elements, 100e3)}
+.control
+{sweep}
+let response = v(outp) - v(outn)
+{include("corner.inc")}
+{include("bessel.inc")}
+print fc bessel_pass_db gd0_ns gd_var_pct
+.endc
+.end
+"""
+
+
+def test_bessel_of_bessel_ladder(tmp_path):
+    values, output = ngspice(tmp_path, bessel_deck(BESSEL))
+    assert not failed(output), output
+
+    # 105/B4(s) at 1 rad/s: delay 1 s at DC, 1.81% less at its -3 dB frequency of 2.1139 rad/s
+    delay_ns = 1e9 * 2.11391767 / (2 * math.pi * 100e3)
+    print(f"bessel: Bessel ladder fc {values['fc']:.1f} Hz, delay {values['gd0_ns']:.1f} ns "
+          f"(expecting {delay_ns:.1f}), variation {values['gd_var_pct']:.3f}%")
+    assert values["fc"] == pytest.approx(100e3, rel=2e-3)
+    assert values["bessel_pass_db"] < 0.01
+    assert values["gd0_ns"] == pytest.approx(delay_ns, rel=2e-3)
+    assert values["gd_var_pct"] == pytest.approx(1.81, abs=0.15)
+
+
+def test_bessel_of_legendre_ladder(tmp_path):
+    values, output = ngspice(tmp_path, bessel_deck(LEGENDRE))
+    assert not failed(output), output
+
+    # Optimum-L delay: 3.04/w0 at DC, 81% more at its corner
+    frequencies = 10 ** np.arange(3, 6.0001, 1 / 40)
+    fc = values["fc"]
+    x = 2.11391767 * frequencies / fc
+    bessel_db = 20 * np.log10(105) - 10 * np.log10((x**4 - 45 * x**2 + 105) ** 2 + (105 * x - 10 * x**3) ** 2)
+    legendre_db = -10 * np.log10(1 + 3 * (frequencies / fc) ** 4 - 8 * (frequencies / fc) ** 6
+                                 + 6 * (frequencies / fc) ** 8)
+    band = (frequencies >= 0.1 * fc) & (frequencies <= 0.9 * fc)
+    expected = np.max(np.abs(legendre_db[band] - bessel_db[band]))
+    print(f"bessel: Legendre ladder, expecting {expected:.3f} dB, got {values['bessel_pass_db']:.3f} dB, "
+          f"delay {values['gd0_ns']:.1f} ns, variation {values['gd_var_pct']:.1f}%")
+    assert values["bessel_pass_db"] == pytest.approx(expected, abs=0.03)
+    assert values["gd0_ns"] == pytest.approx(1e9 * 3.04 / (2 * math.pi * 100e3), rel=0.01)
+    assert 70 < values["gd_var_pct"] < 95
+
+
+def test_bessel_without_points(tmp_path):
+    # A sweep that ends before the response falls 3 dB has no corner, so both figures stay -1
+    values, output = ngspice(tmp_path, bessel_deck(BESSEL, sweep="ac dec 40 1k 9k"))
+    print(f"bessel: no corner, pass {values['bessel_pass_db']}, variation {values['gd_var_pct']}")
+    assert values["fc"] == -1
+    assert values["bessel_pass_db"] == -1
+    assert values["gd_var_pct"] == -1
 
 
 # Harmonics of a known signal, third in both orders of size

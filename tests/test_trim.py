@@ -73,9 +73,23 @@ def test_pick_code_rejects(table_path, fmid):
 def test_cli(table_path):
     done = run_tool("--fmid", "475e3", "--table", str(table_path))
     assert done.returncode == 0, done.stderr
-    assert done.stdout.splitlines() == ["code = 68", "trim_coarse = 011, trim_fine = 00100", "clamped = no"]
+    assert done.stdout.splitlines() == ["mode = legendre, bessel = 0", "code = 68",
+                                        "trim_coarse = 011, trim_fine = 00100", "clamped = no"]
     done = run_tool("--fmid", "250e3", "--table", str(table_path))
     assert done.stdout.splitlines()[-1] == "clamped = yes"
+
+
+# Each mode is trimmed from its own f_mid through the same table
+def test_cli_per_mode(table_path):
+    legendre = run_tool("--fmid", "475e3", "--table", str(table_path), "--mode", "legendre")
+    bessel = run_tool("--fmid", "475e3", "--table", str(table_path), "--mode", "bessel")
+    assert legendre.returncode == 0 and bessel.returncode == 0, legendre.stderr + bessel.stderr
+    assert bessel.stdout.splitlines()[0] == "mode = bessel, bessel = 1"
+    assert legendre.stdout.splitlines()[1:] == bessel.stdout.splitlines()[1:]
+    other = run_tool("--fmid", "520e3", "--table", str(table_path), "--mode", "bessel")
+    assert other.stdout.splitlines()[1] != bessel.stdout.splitlines()[1]
+    wrong = run_tool("--fmid", "475e3", "--table", str(table_path), "--mode", "butterworth")
+    assert wrong.returncode == 2
 
 
 # Missing or garbled tables
