@@ -1,7 +1,7 @@
 # Corner crossings outside CI
 
 CROSSINGS := bench/crossings/javrel-crossings.toml
-CROSSING_CORNERS := slow_low_rc,fast_hot_low_rc,fast_hot_high_rc,slow_hot_high_rc
+CROSSING_CORNERS := slow_low_rc,fast_hot_low_rc,fast_hot_high_rc,slow_hot_high_rc,sf_hot,fs_hot
 
 .PHONY: crossings
 
