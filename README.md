@@ -41,6 +41,29 @@ capacitor has its top plate on the virtual ground and a phase-lead resistor
 from its bottom plate to the output, which cancels the integrator's excess
 phase (doc/failure-integrator-excess-phase.rst).
 
+## Bessel mode
+
+With `bessel` high the same banks and op-amps realise the fourth-order
+Bessel ladder (C1 = 2.2404, L2 = 1.0815, C3 = 0.6725, L4 = 0.2334 with
+equal terminations), whose leapfrog with the same R/2 input gives 105/B4(s).
+Each capacitor is g × 8.376 pF, the scale of the Legendre set, so the
+Bessel set is 18.77, 9.06, 5.63 and 1.96 pF. C1 gains a sub-array of
+eight units that `bessel` switches in, and C2 to C4 are split into eight
+kept units and eight Legendre-only units that `bessel` switches out
+(spice/cint.spice, cell csub). Every switch is a 40/0.5 µm native NMOS
+between the virtual ground and the sub-array's top plate, where nothing
+swings, so its 44 to 74 Ω are constant. A sub-array that is off has its top
+plate tied to its own bottom plate by a 1/0.5 µm native switch, so it holds
+no charge and loads nothing. No switch goes to vcm, because a native device
+with its gate at 0 V conducts while its terminals sit near 0 V at power-up.
+Each integrator makes the complement of `bessel` with its own inverter. The
+sub-arrays' bottom plates join the plate node, so each integrator keeps one
+phase-lead resistor, sized for the Legendre capacitor.
+
+The specification's rows judge the Legendre response. Bessel mode has rows
+of its own, listed under the results. It can't reach 40 dB of rejection at
+2 MHz with a 500 kHz corner, so its rejection is reported only.
+
 ## Results
 
 The extracted column comes from one `.ci/run` on a clean clone of commit
@@ -203,13 +226,18 @@ in `signoff/pending`, which CI prints.
 | outp, outn | output | differential output, loaded by the ADC's 2 pF sampling capacitor per side |
 | trim_coarse[2:0] | input | thermometer part of the trim word (000, 001, 011, 111), static |
 | trim_fine[4:0] | input | binary part of the trim word, static |
+| bessel | input | mode, static: low selects the Legendre response, high the Bessel response. Each mode has its own trim code |
+| enable | input | power-down pin, not built yet: nothing inside is connected to it, so the filter runs whatever its level. Tie it to vdd |
 | ibias | input | 10 µA reference current into the pin |
 | vcm | output | monitor of the internal VDD/2 reference. Its source is the divider itself, four res_high_po units of about 59 kΩ a half, so about 117 kΩ. It must not be loaded: a DC load or a sampling capacitor on it moves the common mode of all four op-amps |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
+The pins are in this order on the top cell, javrel: inp inn outp outn
+trim_coarse[2:0] trim_fine[4:0] bessel enable ibias vcm vdd vss.
+
 The trim code is t = 32 · (coarse ones) + fine. Mid code t = 64
 (coarse 011, fine 00000) gives 40.1 kΩ per bank at tt. Changing the code
-while the filter runs steps the output.
+or the mode while the filter runs steps the output.
 
 Each integrator cell (integ_in, integ) also brings out its op-amp's own
 outputs (oap, oan) beside its network's outputs (outp, outn), and the CMFB
@@ -245,10 +273,12 @@ moves the corner at the coarse boundaries (doc/failure-sprb-coarse-switch.rst).
 
 ## Trim procedure
 
-The tester sets t = 64 at 27 °C and 1.8 V, measures the −3 dB frequency
-f_mid, and programs the code whose ratio f(t)/f(64) in
-`javrel/code_table.csv` lies nearest to 500 kHz / f_mid
-(`python3 -m javrel.trim --fmid F`). A target beyond either end of the
+Each mode is trimmed on its own. The tester sets t = 64 at 27 °C and 1.8 V,
+measures the −3 dB frequency f_mid in that mode, and programs the code whose
+ratio f(t)/f(64) in `javrel/code_table.csv` lies nearest to 500 kHz / f_mid
+(`python3 -m javrel.trim --fmid F --mode legendre`, or `--mode bessel` with
+the Bessel f_mid). Both modes use the same table, and the system writes the
+code that goes with the mode it selects. A target beyond either end of the
 table is clamped to code 0 or 127 and reported as clamped. The table is the
 whole filter's own −3 dB frequency at every code at tt, 27 °C and 1.8 V, with
 the drawn INT1, over its mid-code value. `make table` makes it through
