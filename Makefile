@@ -23,11 +23,11 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  -o ../build/xschem -N $*.spice $*.sch >/dev/null 2>&1 || true
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* for $*.sch"; rm -f $@; exit 1; }
 
-function: netlists layout
+function: netlists layout mim
 	signoff sim signoff/javrel.toml function --corner tt --samples 0
 
 # Tests, every sign-off configuration, and the open items
-check: netlists layout
+check: netlists layout mim
 	python3 -m pytest -q tests
 	$(MAKE) --no-print-directory model-tb
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

@@ -8,7 +8,7 @@ CROSSING_CORNERS := slow_low_rc,fast_hot_low_rc,fast_hot_high_rc,slow_hot_high_r
 # Run the shortest bench of every block at each crossing, and the trimmed filter at -40, 27 and 105 C.
 # signoff sim exits non-zero where a row is missed; every bench still runs and prints its log,
 # and the target fails at the end if any bench did.
-crossings: netlists layout
+crossings: netlists layout mim
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@failed=""; \
 	for bench in opamp_start loops bias bank_hd3 trimmed; do \
