@@ -160,14 +160,13 @@ common-centroid input pair with dummies, interleaved loads and interleaved
 CMFB sense resistors, guard rings and taps.
 
 signoff/integ_in.toml checks it: DRC clean in KLayout's and Magic's decks,
-LVS matched, 8.0 pF of extracted wiring capacitance, and its row met. Note
-that the extraction adds 646 and 637 fF of wiring capacitance between the
-top-plate and bottom-plate nets of each C1, beside the MIM devices' own, so
-the drawn C1 is 4.9% larger than the schematic's. Whether that is real
-coupling or a count of the plates' overlap that the MIM model already holds
-has not been checked. The
-filter's rows hold with it, and the code table, made with the drawn INT1,
-takes it in.
+LVS matched, and its row met. Magic's sky130A extraction counts every MIM's
+plate capacitance a second time, as coupling between its two nets, so the
+drawn INT1 is signed off on `make mim`'s netlist, which removes one lone kit
+unit's figure per MIM device (doc/failure-mim-plate-double-count.rst). That
+leaves 6.4 pF of the 8.0 pF of wiring capacitance that Magic extracts. The
+results above, the code table and the model's parameters were made on
+Magic's netlist, in which C1 is 4.9% larger than the schematic's.
 
 ## Set-up
 
@@ -181,6 +180,7 @@ needs and does not contain. These commands build and check everything:
 | `make` | netlists the leaf cells, draws the core and runs the function bench at the typical corner, printing its figures |
 | `make check` | runs pytest, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make layout` | draws integ_in and its subcells from `layout/integ_in.tcl` into `build/mag` and `build/gds` |
+| `make mim` | writes `build/extracted-mim/integ_in.spice`, integ_in's extraction less the MIM plate coupling, which signoff simulates (part of `make check`) |
 | `make layout-png` | writes `doc/plots/integ_in_layout.png` from that GDS |
 | `make schematic-png` | writes `doc/plots/opamp_schematic.png`, `sprb_schematic.png` and `bias_schematic.png` with xschem, which needs `xvfb-run` for its display |
 | `make model` | compiles the real-number model's testbench, corner sweep and response harness with Icarus |
