@@ -183,6 +183,8 @@ def correct(path, out, folder, pdk_root, report=print):
     if not mims:
         raise MimError(f"{path}: no {MIM} devices")
     units = coupled(mims, capacitors)
+    dummies = sum(mim["count"] for mim in mims if len(set(mim["nets"])) == 1)
+    report(f"mim: {sum(mim['count'] for mim in mims)} MIM units in {path}, {dummies} of them dummies")
 
     # Measure a lone unit of every size drawn
     sizes = sorted({mim["size"] for mim in mims})
