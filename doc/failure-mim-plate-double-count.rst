@@ -89,13 +89,14 @@ see INT1 alone at 294.5 kHz at tt in place of 282.0 kHz, with an excess phase
 of 0.543 deg at 500 kHz (0.528 deg before).
 
 The code table, the model's parameters and the datasheet's extracted figures
-were made on Magic's netlist and must be remade on the corrected one. The
-Bessel sub-arrays' 18.68 µm units are measured in the same way once they are
-drawn.
+were made on Magic's netlist and must be remade on the corrected one. A lone
+18.68 µm unit of the Bessel sub-arrays, which are not drawn yet, holds
+31.397 fF between its plates, so about 251 fF will come off each sub-array
+once it is.
 
 All figures come from `make mim`, `signoff run -j 2 signoff/integ_in.toml`
-(SIGNOFF PASS) and `signoff sim signoff/integ_in.toml int1_phase --corner tt`,
-with and without `-D mim=`, on a copy of commit ac1080d whose
+(SIGNOFF PASS), `signoff sim signoff/integ_in.toml int1_phase --corner tt`,
+with and without `-D mim=`, and `javrel.mim.lone_unit` for the 18.68 µm unit, on a copy of commit ac1080d whose
 spice/integ_in.spice and bench/int1_phase.spice were those of commit cf60615,
 because the committed layout does not yet hold the Bessel sub-arrays. None of
 these runs is committed.
