@@ -95,8 +95,9 @@ were made on Magic's netlist and must be remade on the corrected one. A lone
 once it is.
 
 All figures come from `make mim`, `signoff run -j 2 signoff/integ_in.toml`
-(SIGNOFF PASS), `signoff sim signoff/integ_in.toml int1_phase --corner tt`,
-with and without `-D mim=`, and `javrel.mim.lone_unit` for the 18.68 µm unit, on a copy of commit ac1080d whose
-spice/integ_in.spice and bench/int1_phase.spice were those of commit cf60615,
-because the committed layout does not yet hold the Bessel sub-arrays. None of
-these runs is committed.
+(SIGNOFF PASS), `signoff sim signoff/integ_in.toml int1_phase --corner tt`
+with and without `-D mim=`, and `javrel.mim.lone_unit` for the 18.68 µm
+unit. They ran on a copy of commit ac1080d whose spice/integ_in.spice and
+bench/int1_phase.spice were those of commit cf60615, because the committed
+layout does not yet hold the Bessel sub-arrays. None of these runs is
+committed.
