@@ -1,5 +1,13 @@
 # Javrel input integrator layout
 
+# MIM unit sizes in um: C1, the Bessel sub-array and the dummy ring's strips
+# The sub-array's unit must equal w of csub in spice/integ_in.spice.
+array set unit {
+    c1 20.08
+    bessel 18.68
+    ring 2.0
+}
+
 # Op-amp
 
 # Snap a length in um to the 5 nm grid
@@ -754,6 +762,11 @@ proc sprb_device {dev w l nf} {
         set ring [sprb_probe mvpsubdiffcont]
         set ring_diff [sprb_probe mvpsubdiff]
     }
+    if {![llength $contacts]} {
+        set contacts [sprb_probe pdiffc]
+        set ring [sprb_probe nsubdiffcont]
+        set ring_diff [sprb_probe nsubdiff]
+    }
     set top [sprb_probe polycont top]
     set bottom [sprb_probe polycont bottom]
     set metal [sprb_probe m1]
@@ -1374,160 +1387,327 @@ proc draw_sprb {} {
     return [list $width $height]
 }
 
-# C1 capacitor pair
+# C1 array
 
-# Paint a rectangle given in um, snapped to the 5 nm grid
-proc cint_paint {layer x0 y0 x1 y1} {
-    set coords {}
-    foreach v [list $x0 $y0 $x1 $y1] {
-        lappend coords [format %.3fum [expr {round($v * 200.0) / 200.0}]]
+# Generate one MIM cell and return its name and its geometry about the origin:
+# bottom plate, capm, top plate and the bottom plate's metal4 strip on the right
+proc mim_cell {name w l} {
+    box values 0 0 0 0
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w $w
+    dict set p l $l
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
+    set cell [instance list celldef $name]
+    select cell $name
+    set bb [box values]
+    delete
+    select clear
+    set plate_hx [expr {([lindex $bb 2] - [lindex $bb 0]) / 400.0}]
+    set plate_hy [expr {([lindex $bb 3] - [lindex $bb 1]) / 400.0}]
+    set capm_x0 [expr {-$plate_hx + 0.2}]
+    set capm_x1 [expr {$capm_x0 + $w}]
+    set capm_hy [expr {$plate_hy - 0.2}]
+    return [dict create cell $cell plate_hx $plate_hx plate_hy $plate_hy \
+        capm_x0 $capm_x0 capm_x1 $capm_x1 capm_hy $capm_hy \
+        top_x0 [expr {$capm_x0 + 0.195}] top_x1 [expr {$capm_x1 - 0.195}] \
+        top_hy [expr {$capm_hy - 0.195}] strip_x0 [expr {$plate_hx - 0.5}]]
+}
+
+# Place a MIM cell at (x, y); with short set, tie its top plate to its bottom plate
+proc mim_place {mim name x y {short 0}} {
+    set inst [getcell [dict get $mim cell] child 0 0 parent [top_grid $x]um [top_grid $y]um]
+    select cell $inst
+    identify $name
+    select clear
+    if {$short} {
+        dict with mim {
+            top_rect metal4 [expr {$x + $top_x1 - 1.0}] [expr {$y - $top_hy}] \
+                [expr {$x + $strip_x0 + 0.2}] [expr {$y + $top_hy}]
+        }
     }
-    box values {*}$coords
-    paint $layer
 }
 
-# Label a port on metal over a rectangle
-proc cint_port {name layer x0 y0 x1 y1} {
-    cint_paint $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make
-}
+# Draw the cell c1array: both C1 capacitors, both Bessel sub-arrays and their switches
+proc draw_c1array {} {
+    global unit
 
-proc draw_c1pair {} {
-    # Unit capacitor and array
-    set unit_w 20.08
-    set unit_l 20.08
-    # Core columns from left to right: A is the first capacitor (tp, bp), B the second.
-    # The order is antisymmetric, so both centroids fall on the array centre.
+    # Core rows 1 to 4 hold C1 in the column order below, A on vgn and B on vgp.
+    # Rows 0 and 5 hold the sub-arrays, P (on vgn through its switch) in the A
+    # columns and N in the B columns. The order is antisymmetric, so all four
+    # centroids fall on the array centre.
     set pattern {A B B A B A A B}
-    set core_rows 4
+    set rows 6
     set pitch_x 23.4
     set pitch_y 20.92
     set spine_w 0.9
     set bus_w 2.0
     # Magic's capm.11 keeps unrelated metal3 1.34 um from a MiM cap
-    set capm_clear 1.44
+    set clear 1.44
+    set x0 44.0
+    set y0 18.82
 
     # Start from an empty cell, as a copy on disk may be loaded
-    load c1pair
+    load c1array
     select top cell
     select area
     delete
     set saved_units [units]
     units internal
-    set cols [expr {[llength $pattern] + 2}]
-    set rows [expr {$core_rows + 2}]
 
-    # Generate the unit
-    box values 0 0 0 0
-    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set p w $unit_w
-    dict set p l $unit_l
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cint_proto {*}$p
-    set unit [instance list celldef cint_proto]
-    select cell cint_proto
-    set bb [box values]
-    delete
-    select clear
+    set core [mim_cell c1_proto $unit(c1) $unit(c1)]
+    set sub [mim_cell bessel_proto $unit(bessel) $unit(bessel)]
+    set across [mim_cell ring_across $unit(c1) $unit(ring)]
+    set along [mim_cell ring_along $unit(ring) $unit(c1)]
+    set cols [llength $pattern]
+    set last [expr {$cols - 1}]
+    set xs {}
+    for {set k 0} {$k < $cols} {incr k} {lappend xs [expr {$x0 + $k * $pitch_x}]}
+    set ys {}
+    for {set r 0} {$r < $rows} {incr r} {lappend ys [expr {$y0 + $r * $pitch_y}]}
+    set y_low [lindex $ys 0]
+    set y_high [lindex $ys end]
+    set x_right [lindex $xs end]
 
-    # Unit geometry about its origin: bottom plate, MiM cap, top plate, bottom-plate strip on metal4
-    set plate_hx [expr {([lindex $bb 2] - [lindex $bb 0]) / 400.0}]
-    set plate_hy [expr {([lindex $bb 3] - [lindex $bb 1]) / 400.0}]
-    set capm_x0 [expr {-$plate_hx + 0.2}]
-    set capm_x1 [expr {$capm_x0 + $unit_w}]
-    set capm_hy [expr {$plate_hy - 0.2}]
-    set top_x0 [expr {$capm_x0 + 0.195}]
-    set top_x1 [expr {$capm_x1 - 0.195}]
-    set top_hy [expr {$capm_hy - 0.195}]
-    set strip_x0 [expr {$plate_hx - 0.5}]
+    # Ring offsets: the ring's capm keeps the core pitch's gaps to the outer units
+    set ring_dy [expr {[dict get $core capm_hy] + 0.84 + [dict get $across capm_hy]}]
+    set gap_x [expr {$pitch_x - $unit(c1)}]
+    set ring_left [expr {$x0 + [dict get $core capm_x0] - $gap_x - [dict get $along capm_x1]}]
+    set ring_right [expr {$x_right + [dict get $core capm_x1] + $gap_x - [dict get $along capm_x0]}]
+    set cell_w [expr {$ring_right + [dict get $along plate_hx]}]
 
-    # Origin of the first unit, so that the cell starts at (0, 0)
-    set ox $plate_hx
-    set oy [expr {$capm_hy + $capm_clear + 2 * $bus_w + 0.5}]
-
-    # Place the units, dummies in the outer ring
+    # Place the units
     for {set k 0} {$k < $cols} {incr k} {
+        set x [lindex $xs $k]
+        set cap [lindex $pattern $k]
+        set half [expr {$cap eq "A" ? "P" : "N"}]
         for {set r 0} {$r < $rows} {incr r} {
-            set x [expr {$ox + $k * $pitch_x}]
-            set y [expr {$oy + $r * $pitch_y}]
-            set dummy [expr {$k == 0 || $k == $cols - 1 || $r == 0 || $r == $rows - 1}]
-            if {$dummy} {
-                set name cdummy_${k}_$r
+            set y [lindex $ys $r]
+            if {$r == 0 || $r == $rows - 1} {
+                mim_place $sub s${half}_${k}_$r $x $y
             } else {
-                set name c[lindex $pattern [expr {$k - 1}]]_${k}_$r
-            }
-            set inst [getcell $unit child 0 0 parent ${x}um ${y}um]
-            select cell $inst
-            identify $name
-            select clear
-
-            # Short a dummy's top plate to its bottom-plate strip
-            if {$dummy} {
-                cint_paint m4 [expr {$x + $top_x1 - 1.0}] [expr {$y - 3.0}] \
-                    [expr {$x + $strip_x0 + 0.2}] [expr {$y + 3.0}]
+                mim_place $core c${cap}_${k}_$r $x $y
             }
         }
+        mim_place $across dummy_${k}_low $x [expr {$y_low - $ring_dy}] 1
+        mim_place $across dummy_${k}_high $x [expr {$y_high + $ring_dy}] 1
+    }
+    for {set r 0} {$r < $rows} {incr r} {
+        mim_place $along dummy_left_$r $ring_left [lindex $ys $r] 1
+        mim_place $along dummy_right_$r $ring_right [lindex $ys $r] 1
     }
 
-    # Join each column's bottom plates into one metal3 strip
-    set y_low [expr {$oy - $plate_hy}]
-    set y_high [expr {$oy + ($rows - 1) * $pitch_y + $plate_hy}]
+    # Buses: top plates above the array on metal3 (tb under ta), bottom plates
+    # below it on metal4 (bn under bp)
+    set tb_y0 [expr {$y_high + $ring_dy + [dict get $across capm_hy] + $clear}]
+    set tb_y1 [expr {$tb_y0 + $bus_w}]
+    set ta_y0 [expr {$tb_y1 + 0.5}]
+    set ta_y1 [expr {$ta_y0 + $bus_w}]
+    set bn_y0 0.0
+    set bn_y1 $bus_w
+    set bp_y0 [expr {$bn_y1 + 0.5}]
+    set bp_y1 [expr {$bp_y0 + $bus_w}]
+
+    # Join each column's bottom plates into one metal3 strip down to its bus
+    set strip_top [expr {$y_high + $ring_dy + [dict get $across plate_hy]}]
+    set hx [dict get $core plate_hx]
     for {set k 0} {$k < $cols} {incr k} {
-        set x [expr {$ox + $k * $pitch_x}]
-        cint_paint m3 [expr {$x - $plate_hx}] $y_low [expr {$x + $plate_hx}] $y_high
+        set x [lindex $xs $k]
+        if {[lindex $pattern $k] eq "A"} {
+            set low $bp_y0
+            set high $bp_y1
+        } else {
+            set low $bn_y0
+            set high $bn_y1
+        }
+        top_rect metal3 [expr {$x - $hx}] $low [expr {$x + $hx}] $strip_top
+        top_rect metal4 [expr {$x - $hx}] $low [expr {$x + $hx}] $high
+        top_rect via3 [expr {$x - $hx + 0.3}] [expr {$low + 0.3}] [expr {$x + $hx - 0.3}] [expr {$high - 0.3}]
     }
 
-    # Buses: bp and tn below the array, bn and tp above
-    set x_left 0
-    set x_right [expr {$ox + ($cols - 1) * $pitch_x + $plate_hx}]
-    set bp_y1 [expr {$oy - $capm_hy - $capm_clear}]
-    set bp_y0 [expr {$bp_y1 - $bus_w}]
-    set tn_y1 [expr {$bp_y0 - 0.5}]
-    set tn_y0 [expr {$tn_y1 - $bus_w}]
-    set top_capm [expr {$oy + ($rows - 1) * $pitch_y + $capm_hy}]
-    set bn_y0 [expr {$top_capm + $capm_clear}]
-    set bn_y1 [expr {$bn_y0 + $bus_w}]
-    set tp_y0 [expr {$bn_y1 + 0.5}]
-    set tp_y1 [expr {$tp_y0 + $bus_w}]
-    cint_port bp m3 $x_left $bp_y0 $x_right $bp_y1
-    cint_port tn m3 $x_left $tn_y0 $x_right $tn_y1
-    cint_port bn m3 $x_left $bn_y0 $x_right $bn_y1
-    cint_port tp m3 $x_left $tp_y0 $x_right $tp_y1
+    # Tie the side rings to the outer columns, A on the left and B on the right, below the spines
+    set ahx [dict get $along plate_hx]
+    foreach x [list $ring_left $ring_right] {
+        top_rect metal3 [expr {$x - $ahx}] [expr {$y_low - [dict get $along plate_hy]}] \
+            [expr {$x + $ahx}] [expr {$y_high + [dict get $along plate_hy]}]
+    }
+    top_rect metal3 [expr {$ring_left}] [expr {$y_low - 6.0}] [expr {[lindex $xs 0] - $hx + 0.5}] [expr {$y_low + 6.0}]
+    top_rect metal3 [expr {$x_right + $hx - 0.5}] [expr {$y_low - 6.0}] $ring_right [expr {$y_low + 6.0}]
 
-    # Tie the side dummy columns to the bottom plate of their neighbour
-    cint_paint m3 $x_left $bp_y1 [expr {$ox + $plate_hx}] $y_low
-    set x [expr {$ox + ($cols - 1) * $pitch_x}]
-    cint_paint m3 [expr {$x - $plate_hx}] $y_high [expr {$x + $plate_hx}] $bn_y0
-
-    # Route every core column: bottom plate on metal3, top plate by a metal4 spine on its left
-    for {set k 1} {$k < $cols - 1} {incr k} {
-        set x [expr {$ox + $k * $pitch_x}]
-        set cap [lindex $pattern [expr {$k - 1}]]
+    # Top plates of C1: a metal4 spine left of every column, up to its bus
+    set top_x0 [dict get $core top_x0]
+    set top_hy [dict get $core top_hy]
+    for {set k 0} {$k < $cols} {incr k} {
+        set x [lindex $xs $k]
         set spine_x1 [expr {$x + $top_x0 - 0.45}]
         set spine_x0 [expr {$spine_x1 - $spine_w}]
         for {set r 1} {$r < $rows - 1} {incr r} {
-            set y [expr {$oy + $r * $pitch_y}]
-            cint_paint m4 $spine_x0 [expr {$y - $top_hy}] [expr {$x + $top_x0 + 0.5}] [expr {$y + $top_hy}]
+            set y [lindex $ys $r]
+            top_rect metal4 $spine_x0 [expr {$y - $top_hy}] [expr {$x + $top_x0 + 0.5}] [expr {$y + $top_hy}]
         }
-        set first [expr {$oy + $pitch_y - $top_hy}]
-        set last [expr {$oy + ($rows - 2) * $pitch_y + $top_hy}]
-        if {$cap eq "A"} {
-            # A: bottom plate down to bp, top plate up to tp
-            cint_paint m3 [expr {$x - $plate_hx}] $bp_y1 [expr {$x + $plate_hx}] $y_low
-            cint_paint m4 $spine_x0 $first $spine_x1 $tp_y1
-            cint_paint via3 [expr {$spine_x0 + 0.1}] [expr {$tp_y0 + 0.1}] \
-                [expr {$spine_x1 - 0.1}] [expr {$tp_y1 - 0.1}]
+        if {[lindex $pattern $k] eq "A"} {
+            set low $ta_y0
+            set high $ta_y1
         } else {
-            # B: bottom plate up to bn, top plate down to tn
-            cint_paint m3 [expr {$x - $plate_hx}] $y_high [expr {$x + $plate_hx}] $bn_y0
-            cint_paint m4 $spine_x0 $tn_y0 $spine_x1 $last
-            cint_paint via3 [expr {$spine_x0 + 0.1}] [expr {$tn_y0 + 0.1}] \
-                [expr {$spine_x1 - 0.1}] [expr {$tn_y1 - 0.1}]
+            set low $tb_y0
+            set high $tb_y1
+        }
+        top_rect metal4 $spine_x0 [expr {[lindex $ys 1] - $top_hy}] $spine_x1 $high
+        top_rect via3 [expr {$spine_x0 + 0.1}] [expr {$low + 0.1}] [expr {$spine_x1 - 0.1}] [expr {$high - 0.1}]
+    }
+
+    # Top plates of the sub-arrays: metal5 bars along rows 0 and 5, P nearer the
+    # core, joined on the left by two nested verticals, P inside
+    set sp_x [expr {$ring_left - 3.15}]
+    set sn_x [expr {$sp_x - 3.7}]
+    set bar_end [expr {$x_right + 9.0}]
+    set bars [list P [expr {$y_low + 4.0}] P [expr {$y_high - 4.0}] N [expr {$y_low - 4.0}] N [expr {$y_high + 4.0}]]
+    foreach {half y} $bars {
+        set x [expr {$half eq "P" ? $sp_x : $sn_x}]
+        top_rect metal5 [expr {$x - 1.0}] [expr {$y - 1.0}] $bar_end [expr {$y + 1.0}]
+    }
+    top_rect metal5 [expr {$sp_x - 1.0}] [expr {$y_low + 3.0}] [expr {$sp_x + 1.0}] [expr {$y_high - 3.0}]
+    top_rect metal5 [expr {$sn_x - 1.0}] [expr {$y_low - 5.0}] [expr {$sn_x + 1.0}] [expr {$y_high + 5.0}]
+    set centre [expr {([dict get $sub capm_x0] + [dict get $sub capm_x1]) / 2.0}]
+    for {set k 0} {$k < $cols} {incr k} {
+        set half [expr {[lindex $pattern $k] eq "A" ? "P" : "N"}]
+        foreach {bar_half y} $bars {
+            if {$bar_half ne $half} continue
+            foreach dx {-6.0 0.0 6.0} {
+                top_via via4 [expr {[lindex $xs $k] + $centre + $dx}] $y
+            }
         }
     }
+
+    # Mode devices in the column left of the array
+    # Vertical lines: vss and vdd on metal3, bessel and legendre on metal2
+    set x_vss 0.5
+    set x_vdd 2.0
+    set x_bessel 3.15
+    set x_legendre 3.95
+    set device sky130_fd_pr__nfet_03v3_nvt
+    set switch [sprb_device $device 5 0.5 8]
+    set hold [sprb_device $device 1 0.5 1]
+    set ninv [sprb_device sky130_fd_pr__nfet_01v8 1 0.15 1]
+    set pinv [sprb_device sky130_fd_pr__pfet_01v8 2 0.15 1]
+
+    # Bessel switches, P then N, drains (even stripes) on the top plates' buses
+    set sw_y [expr {$y_high + 4.5}]
+    set xp 8.8
+    set xn [expr {$xp + 2 * [dict get $switch edge_x] + 0.75}]
+    sprb_place $switch XMsp $xp $sw_y
+    sprb_place $switch XMsn $xn $sw_y
+    set d 1.25
+    foreach x [list $xp $xn] {
+        sprb_strap $switch $x [expr {$sw_y + $d}] 0 [sprb_stripe $switch $x 0]
+        sprb_strap $switch $x [expr {$sw_y - $d}] 1 [sprb_stripe $switch $x 7]
+        sprb_ring_side h [expr {$sw_y - [dict get $switch ring_y]}] \
+            [expr {$x - [dict get $switch ring_x] + 0.2}] [expr {$x + [dict get $switch ring_x] - 0.2}]
+    }
+    set bar_y [sprb_gate_bars $switch $xp $sw_y $x_bessel $xn left]
+    sprb_gate_bars $switch $xn $sw_y $xp $xn left
+    top_via via1 $x_bessel $bar_y
+    set rail [expr {$sw_y - [dict get $switch ring_y]}]
+    top_rect metal1 $x_vss [expr {$rail - 0.15}] [expr {$xn + [dict get $switch ring_x]}] [expr {$rail + 0.15}]
+    top_stack $x_vss $rail 1 3
+
+    # Their drains up to ta (P) and tb (N); tb stops short of the P riser
+    set rise_p [sprb_stripe $switch $xp 0]
+    set rise_n [sprb_stripe $switch $xn 0]
+    foreach {x top} [list $rise_p $ta_y1 $rise_n $tb_y1] {
+        top_via via2 $x [expr {$sw_y + $d}]
+        top_wire metal3 0.5 $x [expr {$sw_y + $d}] $x $top
+    }
+    set ta_x0 [expr {$rise_p - 0.5}]
+    set tb_x0 [expr {$rise_n - 0.5}]
+    top_port ta metal3 $ta_x0 $ta_y0 $x_right $ta_y1
+    top_port tb metal3 $tb_x0 $tb_y0 $x_right $tb_y1
+
+    # Their sources onto the sub-array verticals through metal4
+    set src_p [sprb_stripe $switch $xp 7]
+    set src_n [sprb_stripe $switch $xn 7]
+    set yp [expr {$y_high - 4.0}]
+    top_stack $src_p [expr {$sw_y - $d}] 2 4
+    top_wire metal4 1.2 $src_p [expr {$sw_y - $d + 0.6}] $src_p [expr {$yp - 0.6}]
+    top_wire metal4 1.2 [expr {$src_p - 0.6}] $yp [expr {$sp_x + 0.6}] $yp
+    top_via via4 $sp_x $yp
+    top_stack $src_n [expr {$sw_y - $d}] 2 4
+    top_wire metal4 1.2 [expr {$src_n - 0.6}] [expr {$sw_y - $d}] [expr {$sn_x + 0.6}] [expr {$sw_y - $d}]
+    top_via via4 $sn_x [expr {$sw_y - $d}]
+
+    # Mode inverter, PMOS above NMOS: bessel in, legendre out
+    set inv_x 8.0
+    set py [expr {$y_high - 8.0}]
+    set ny [expr {$y_high - 13.0}]
+    set pd [expr {[dict get $pinv w] / 4.0}]
+    set nd [expr {max(0.25, [dict get $ninv w] / 4.0)}]
+    sprb_place $pinv XMip $inv_x $py
+    sprb_place $ninv XMin $inv_x $ny
+    top_rect nwell [expr {$inv_x - [dict get $pinv edge_x] - 0.2}] [expr {$py - [dict get $pinv edge_y] - 0.2}] \
+        [expr {$inv_x + [dict get $pinv edge_x] + 0.2}] [expr {$py + [dict get $pinv edge_y] + 0.2}]
+    foreach {info y d} [list $pinv $py $pd $ninv $ny $nd] {
+        sprb_strap $info $inv_x [expr {$y + $d}] 0 $x_legendre
+        sprb_strap $info $inv_x [expr {$y - $d}] 1 [expr {$inv_x + 1.0}]
+        top_via via2 [expr {$inv_x + 1.0}] [expr {$y - $d}]
+        set gate_y [sprb_gate_bars $info $inv_x $y $x_bessel $inv_x left]
+        top_via via1 $x_bessel $gate_y
+    }
+    top_wire metal3 0.4 $x_vdd [expr {$py - $pd}] [expr {$inv_x + 1.0}] [expr {$py - $pd}]
+    top_wire metal3 0.4 $x_vss [expr {$ny - $nd}] [expr {$inv_x + 1.0}] [expr {$ny - $nd}]
+    set prail [expr {$py + [dict get $pinv ring_y]}]
+    sprb_ring_side h $prail [expr {$inv_x - [dict get $pinv ring_x] + 0.2}] [expr {$inv_x + [dict get $pinv ring_x] - 0.2}]
+    top_rect metal1 $x_vdd [expr {$prail - 0.15}] [expr {$inv_x + [dict get $pinv ring_x]}] [expr {$prail + 0.15}]
+    top_stack $x_vdd $prail 1 3
+    set nrail [expr {$ny - [dict get $ninv ring_y]}]
+    sprb_ring_side h $nrail [expr {$inv_x - [dict get $ninv ring_x] + 0.2}] [expr {$inv_x + [dict get $ninv ring_x] - 0.2}]
+    top_rect metal1 $x_vss [expr {$nrail - 0.15}] [expr {$inv_x + [dict get $ninv ring_x]}] [expr {$nrail + 0.15}]
+    top_stack $x_vss $nrail 1 3
+
+    # Hold switches, P then N: stripe 0 on the plate bus, stripe 1 on the sub-array
+    # Their straps sit 0.3 um higher than a centred pair, to clear the gate bar of a 1 um device.
+    set hold_y [expr {$y_low + 9.0}]
+    set hp 9.0
+    set hn 14.0
+    sprb_place $hold XMhp $hp $hold_y
+    sprb_place $hold XMhn $hn $hold_y
+    foreach {x plate_y sub_y sub_x} [list $hp $bp_y1 [expr {$y_low + 4.0}] $sp_x $hn $bn_y1 [expr {$y_low - 4.0}] $sn_x] {
+        set plate_x [sprb_stripe $hold $x 0]
+        set link_x [sprb_stripe $hold $x 1]
+        sprb_strap $hold $x [expr {$hold_y + 0.6}] 0 $plate_x
+        sprb_strap $hold $x $hold_y 1 $link_x
+        top_via via2 $plate_x [expr {$hold_y + 0.6}]
+        top_wire metal3 0.4 $plate_x [expr {$plate_y - 1.0}] $plate_x [expr {$hold_y + 0.6}]
+        top_stack $plate_x [expr {$plate_y - 1.0}] 3 4
+        top_via via2 $link_x $hold_y
+        top_wire metal3 0.4 $link_x $sub_y $link_x $hold_y
+        top_stack $link_x $sub_y 3 4
+        top_wire metal4 1.2 [expr {$link_x - 0.6}] $sub_y [expr {$sub_x + 0.6}] $sub_y
+        top_via via4 $sub_x $sub_y
+        sprb_ring_side h [expr {$hold_y - [dict get $hold ring_y]}] \
+            [expr {$x - [dict get $hold ring_x] + 0.2}] [expr {$x + [dict get $hold ring_x] - 0.2}]
+    }
+    set gate_y [sprb_gate_bars $hold $hp $hold_y $x_legendre $hn left]
+    sprb_gate_bars $hold $hn $hold_y $hp $hn left
+    top_via via1 $x_legendre $gate_y
+    set hrail [expr {$hold_y - [dict get $hold ring_y]}]
+    top_rect metal1 $x_vss [expr {$hrail - 0.15}] [expr {$hn + [dict get $hold ring_x]}] [expr {$hrail + 0.15}]
+    top_stack $x_vss $hrail 1 3
+
+    # Bottom-plate buses, from the holds to the right edge
+    top_port bp metal4 [expr {$hp - 1.0}] $bp_y0 $cell_w $bp_y1
+    top_port bn metal4 [expr {$hn - 1.0}] $bn_y0 $cell_w $bn_y1
+
+    # Vertical lines and their ports at the top edge
+    top_wire metal3 1.0 $x_vss [expr {$hrail - 0.5}] $x_vss $ta_y1
+    top_wire metal3 1.0 $x_vdd [expr {$py - $pd - 0.2}] $x_vdd $ta_y1
+    top_wire metal2 0.3 $x_bessel [expr {$ny - 1.2}] $x_bessel $ta_y1
+    top_wire metal2 0.3 $x_legendre [expr {$gate_y - 0.2}] $x_legendre [expr {$py + $pd + 0.2}]
+    top_port vss metal3 [expr {$x_vss - 0.5}] [expr {$ta_y1 - 1.0}] [expr {$x_vss + 0.5}] $ta_y1
+    top_port vdd metal3 [expr {$x_vdd - 0.5}] [expr {$ta_y1 - 1.0}] [expr {$x_vdd + 0.5}] $ta_y1
+    top_port bessel metal2 [expr {$x_bessel - 0.15}] [expr {$ta_y1 - 1.0}] [expr {$x_bessel + 0.15}] $ta_y1
+
     select clear
     units {*}$saved_units
-    return [list $x_right $tp_y1]
+    return [list $cell_w $ta_y1 [lindex $xs 3] [lindex $xs 4]]
 }
 
 # Input integrator
@@ -1574,6 +1754,11 @@ proc top_via {cut x y} {
             top_rect metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
             top_rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
             top_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        }
+        via4 {
+            top_rect metal4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+            top_rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+            top_rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
         }
     }
 }
@@ -1661,11 +1846,11 @@ proc top_resistor {name l} {
     return $cell
 }
 
-# Draw the cell integ_in: op-amp, eight banks, the C1 pair and the phase-lead resistors
+# Draw the cell integ_in: op-amp, eight banks, the C1 array and the phase-lead resistors
 proc draw_integ_in {} {
     draw_opamp
     lassign [draw_sprb] bank_w bank_h
-    lassign [draw_c1pair] c1_w c1_h
+    lassign [draw_c1array] c1_w c1_h rise_a rise_b
     set opamp_box [top_bbox opamp]
     set opamp_half [lindex $opamp_box 2]
     set opamp_h [lindex $opamp_box 3]
@@ -1680,7 +1865,7 @@ proc draw_integ_in {} {
     cellname create integ_in
     load integ_in
 
-    # Floorplan: C1 pair at the origin, the op-amp upside down to its right with its
+    # Floorplan: C1 array at the origin, the op-amp upside down to its right with its
     # ports facing up, a routing channel above both, and the eight banks upside down
     # above the channel with their trim bus along the top edge
     set rz_gap 16.0
@@ -1688,7 +1873,7 @@ proc draw_integ_in {} {
     set opamp_top $c1_h
     set pitch 1.4
     set channel [expr {$c1_h + 1.5}]
-    set tracks {vgp vgn outp outn fbp fbn inp inn oap oan cmo cmc vcm}
+    set tracks {outn vgp vgn outp fbp fbn inp inn oap oan cmo cmc vcm bessel}
     foreach net $tracks {
         dict set track $net [expr {$channel + 0.6 + $pitch * [lsearch $tracks $net]}]
     }
@@ -1706,7 +1891,7 @@ proc draw_integ_in {} {
     set right [expr {$supply_vdd + 2.5}]
 
     # Place the blocks
-    top_place c1pair c1pair 0 0
+    top_place c1array c1array 0 0
     top_place opamp amp $opamp_x $opamp_top 180
     set k 0
     foreach {name a b} $banks {
@@ -1715,16 +1900,20 @@ proc draw_integ_in {} {
         dict set bank_x $name $x
         incr k
     }
-    top_place $rz_cell rzn [expr {$c1_w + 4.0}] [expr {$c1_h - 18.0}]
-    top_place $rz_cell rzp [expr {$c1_w + 10.5}] [expr {$c1_h - 18.0}]
+    set xp [expr {$c1_w + 4.0}]
+    set xn [expr {$c1_w + 10.5}]
+    set yr 12.0
+    top_place $rz_cell rzp $xp $yr
+    top_place $rz_cell rzn $xn $yr
 
     # Draw the channel tracks; the op-amp's own nets run from their trunks to the right edge
     foreach net $tracks {
         set y [dict get $track $net]
         switch $net {
-            vgp - vgn {top_wire metal2 0.6 -3.5 $y [expr {$opamp_x + 34.5}] $y}
+            vgp - vgn {top_wire metal2 0.6 1.0 $y [expr {$opamp_x + 34.5}] $y}
             outp - outn {top_wire metal2 0.6 0 $y $right $y}
             fbp - fbn - inp - inn {top_wire metal2 0.6 $left $y $row_end $y}
+            bessel {top_wire metal2 0.6 $left $y 4.0 $y}
             default {top_wire metal2 0.6 [expr {$opamp_x - 36.0}] $y $right $y}
         }
     }
@@ -1782,6 +1971,19 @@ proc draw_integ_in {} {
         }
     }
 
+    # Feed the mode devices from the bus down the left edge
+    foreach net {vss vdd} {
+        lassign [top_label c1array $net] x1 y1 x2 y2
+        load integ_in
+        set x [expr {($x1 + $x2) / 2.0}]
+        set y [expr {($y1 + $y2) / 2.0}]
+        lassign [dict get $bus $net] ya yb
+        set yc [expr {($ya + $yb) / 2.0}]
+        top_stack $x $y 3 4
+        top_stack $x $yc 2 4
+        top_wire metal4 0.8 $x [expr {$y - 0.3}] $x [expr {$yc + 0.3}]
+    }
+
     # Bring the op-amp's port trunks up to their tracks
     foreach {pin net} {inp vgp inn vgn outp oap outn oan cmo cmo cmc cmc vcm vcm} {
         lassign [top_label opamp $pin] x1 y1 x2 y2
@@ -1799,44 +2001,44 @@ proc draw_integ_in {} {
     top_wire metal3 0.4 $x 0 $x [expr {$opamp_top - $y1}]
     top_port ibias metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
 
-    # C1 top plates: tp straight up to vgn, tn round the left side to vgp
-    lassign [top_label c1pair tp] x1 y1 x2 y2
-    lassign [top_label c1pair tn] tx1 ty1 tx2 ty2
-    load integ_in
-    set x [expr {$c1_w / 2.0}]
-    top_wire metal3 1.0 $x $y1 $x [expr {[dict get $track vgn] + 0.3}]
-    top_via via2 $x [dict get $track vgn]
-    top_rect metal3 -3.5 $ty1 0 $ty2
-    set y [expr {($ty1 + $ty2) / 2.0}]
-    top_stack -3.0 $y 3 4
-    top_wire metal4 1.0 -3.0 [expr {$y - 0.3}] -3.0 [expr {[dict get $track vgp] + 0.3}]
-    top_stack -3.0 [dict get $track vgp] 2 4
+    # C1 top plates: ta up to vgn and tb up to vgp, at mirrored places about the array centre
+    foreach {pin x net} [list ta $rise_a vgn tb $rise_b vgp] {
+        lassign [top_label c1array $pin] x1 y1 x2 y2
+        load integ_in
+        set y [expr {($y1 + $y2) / 2.0}]
+        top_stack $x $y 3 4
+        top_wire metal4 1.0 $x [expr {$y - 0.3}] $x [expr {[dict get $track $net] + 0.3}]
+        top_stack $x [dict get $track $net] 2 4
+    }
 
-    # Phase-lead resistors: bn to the top of rzn, bp up the gap to the bottom of rzp
-    set xn [expr {$c1_w + 4.0}]
-    set xp [expr {$c1_w + 10.5}]
-    set yr [expr {$c1_h - 18.0}]
+    # Mode pin down to the array
+    lassign [top_label c1array bessel] x1 y1 x2 y2
+    load integ_in
+    set x [expr {($x1 + $x2) / 2.0}]
+    top_via via2 $x [expr {$y2 - 0.5}]
+    top_wire metal3 0.4 $x [expr {$y2 - 0.7}] $x [expr {[dict get $track bessel] + 0.2}]
+    top_via via2 $x [dict get $track bessel]
+
+    # Phase-lead resistors: bp and bn along the bottom to their lower heads
     set head_top [expr {$yr + ([lindex $rz_metal_top 1] + [lindex $rz_metal_top 3]) / 2.0}]
     set head_bottom [expr {$yr + ([lindex $rz_metal_bottom 1] + [lindex $rz_metal_bottom 3]) / 2.0}]
-    lassign [top_label c1pair bn] x1 y1 x2 y2
-    lassign [top_label c1pair bp] px1 py1 px2 py2
-    load integ_in
-    top_rect metal3 $c1_w $y1 [expr {$xn + 0.5}] $y2
-    top_wire metal3 1.0 $xn $head_top $xn $y2
-    top_stack $xn $head_top 1 3
-    top_rect metal3 $c1_w $py1 [expr {$xp + 0.5}] $py2
-    top_wire metal3 1.0 $xp $py1 $xp $head_bottom
-    top_stack $xp $head_bottom 1 3
+    foreach {pin x} [list bp $xp bn $xn] {
+        lassign [top_label c1array $pin] x1 y1 x2 y2
+        load integ_in
+        top_rect metal4 $c1_w $y1 [expr {$x + 0.5}] $y2
+        top_wire metal4 1.0 $x [expr {($y1 + $y2) / 2.0}] $x $head_bottom
+        top_stack $x $head_bottom 1 4
+    }
 
-    # The other ends up to outp and outn on metal4, over the resistors
-    foreach {x y net} [list $xn $head_bottom outn $xp $head_top outp] {
-        top_stack $x $y 1 4
-        top_wire metal4 1.0 $x [expr {$y - 0.5}] $x [expr {[dict get $track $net] + 0.3}]
+    # The upper heads up to outp and outn on metal4
+    foreach {x net} [list $xp outp $xn outn] {
+        top_stack $x $head_top 1 4
+        top_wire metal4 1.0 $x [expr {$head_top - 0.5}] $x [expr {[dict get $track $net] + 0.3}]
         top_stack $x [dict get $track $net] 2 4
     }
 
     # Ports on the channel tracks, and names on the virtual grounds
-    foreach net {inp inn fbp fbn} {
+    foreach net {inp inn fbp fbn bessel} {
         set y [dict get $track $net]
         top_port $net metal2 $left [expr {$y - 0.3}] [expr {$left + 1.0}] [expr {$y + 0.3}]
     }
@@ -1846,7 +2048,7 @@ proc draw_integ_in {} {
     }
     foreach net {vgp vgn} {
         set y [dict get $track $net]
-        top_name $net metal2 0 [expr {$y - 0.3}] 1.0 [expr {$y + 0.3}]
+        top_name $net metal2 1.0 [expr {$y - 0.3}] 2.0 [expr {$y + 0.3}]
     }
     select clear
     return [list [expr {$right - $left}] $bank_top]
