@@ -4,7 +4,7 @@
 # The sub-array's unit must equal w of csub in spice/integ_in.spice.
 array set unit {
     c1 20.08
-    bessel 18.68
+    bessel 18.94
     ring 2.0
 }
 

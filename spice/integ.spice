@@ -8,14 +8,15 @@
 + trim_fine[4] trim_fine[3] trim_fine[2] trim_fine[1] trim_fine[0] bessel vdd vss stage=2
 
 * Capacitor per side, eight kept units of wk and eight Legendre-only units of ws
-* The kept part is the Bessel set's g x 8.376 pF and the two together are
-* the Legendre value.
+* The kept part is the Bessel set, 1.0085 x g x 8.376 pF, and the two
+* together are the Legendre value. The 1.0085 is fitted on transistors with
+* the extracted INT1, so that one code lands both modes' corners within 1%.
 *   stage  Legendre   Bessel    wk        ws
-*   C2     16.41 pF   9.06 pF   23.64 um  21.27 um
-*   C3     12.37 pF   5.63 pF   18.61 um  20.37 um
-*   C4      9.07 pF   1.96 pF   10.90 um  20.94 um
-.param wk = {stage == 2 ? 23.64 : stage == 3 ? 18.61 : 10.90}
-.param ws = {stage == 2 ? 21.27 : stage == 3 ? 20.37 : 20.94}
+*   C2     16.41 pF   9.14 pF   23.75 um  21.16 um
+*   C3     12.37 pF   5.68 pF   18.69 um  20.29 um
+*   C4      9.07 pF   1.97 pF   10.95 um  20.92 um
+.param wk = {stage == 2 ? 23.75 : stage == 3 ? 18.69 : 10.95}
+.param ws = {stage == 2 ? 21.16 : stage == 3 ? 20.29 : 20.92}
 .param cl = {8*(2.0e-15*wk*wk + 0.6e-15*wk) + 8*(2.0e-15*ws*ws + 0.6e-15*ws)}
 
 * Op-amp, with its outputs and cmo, cmc as ports, as in integ_in

@@ -37,11 +37,12 @@ XC1p vgn platep cint1
 XC1n vgp platen cint1
 
 * Bessel sub-arrays, switched in with bessel high
-* C1 grows by 1.432 to the Bessel set's g1 x 8.376 pF = 18.77 pF: eight
-* units of 18.68 um add 5.67 pF per side.
+* C1 grows to the Bessel set's 1.0085 x g1 x 8.376 pF = 18.93 pF: eight
+* units of 18.94 um add 5.83 pF per side. The 1.0085 scales the whole
+* Bessel set (spice/integ.spice).
 Xmode bessel legendre vdd vss modeinv
-XC1bp vgn platep bessel legendre vss csub w=18.68
-XC1bn vgp platen bessel legendre vss csub w=18.68
+XC1bp vgn platep bessel legendre vss csub w=18.94
+XC1bn vgp platen bessel legendre vss csub w=18.94
 
 * Phase-lead resistors, bottom plate to output
 * Sized as in integ, Rz C1 = 1/(2 pi GBW beta) + 1.7 ns, with GBW = 34.7 MHz
