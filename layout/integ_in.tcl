@@ -8,73 +8,316 @@ array set unit {
     ring 2.0
 }
 
-# Op-amp
+# Drawing helpers
 
 # Snap a length in um to the 5 nm grid
-proc opamp_grid {value} {
+proc on_grid {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }
 
 # Paint one rectangle, corners in um
-proc opamp_rect {layer x1 y1 x2 y2} {
-    set xa [opamp_grid [expr {min($x1, $x2)}]]
-    set xb [opamp_grid [expr {max($x1, $x2)}]]
-    set ya [opamp_grid [expr {min($y1, $y2)}]]
-    set yb [opamp_grid [expr {max($y1, $y2)}]]
+proc rect {layer x1 y1 x2 y2} {
+    set xa [on_grid [expr {min($x1, $x2)}]]
+    set xb [on_grid [expr {max($x1, $x2)}]]
+    set ya [on_grid [expr {min($y1, $y2)}]]
+    set yb [on_grid [expr {max($y1, $y2)}]]
     box ${xa}um ${ya}um ${xb}um ${yb}um
     paint $layer
 }
 
 # Paint a square of side size centred on (x, y)
-proc opamp_square {layer x y size} {
+proc square {layer x y size} {
     set half [expr {$size / 2.0}]
-    opamp_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Draw one via with its landing pads
-proc opamp_via {cut x y} {
+# Paint a line of a given width between two points on one axis; with ends set,
+# the line runs on by half its width past both points
+proc line {layer width x1 y1 x2 y2 {ends 0}} {
+    set half [expr {$width / 2.0}]
+    set run [expr {$ends ? $half : 0.0}]
+    foreach v {x1 y1 x2 y2} {set $v [on_grid [set $v]]}
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $run}] [expr {$x1 + $half}] [expr {max($y1, $y2) + $run}]
+    } else {
+        rect $layer [expr {min($x1, $x2) - $run}] [expr {$y1 - $half}] [expr {max($x1, $x2) + $run}] [expr {$y1 + $half}]
+    }
+}
+
+# Draw one contact or via with its landing pads at (x, y): square pads, or with
+# dir v or h the narrow pads of the banks, longer along that axis
+proc via {cut x y {dir {}}} {
+    if {$dir eq ""} {
+        switch $cut {
+            via1 {
+                square metal1 $x $y 0.32
+                square metal2 $x $y 0.32
+                square via1 $x $y 0.26
+            }
+            via2 {
+                square metal2 $x $y 0.4
+                square metal3 $x $y 0.4
+                square via2 $x $y 0.28
+            }
+            via3 {
+                square metal3 $x $y 0.42
+                square metal4 $x $y 0.4
+                square via3 $x $y 0.32
+            }
+            via4 {
+                square metal4 $x $y 1.18
+                square metal5 $x $y 1.6
+                square via4 $x $y 1.18
+            }
+        }
+        return
+    }
+    set x [on_grid $x]
+    set y [on_grid $y]
     switch $cut {
+        mcon {
+            lassign [expr {$dir eq "v" ? {0.115 0.145} : {0.145 0.115}}] ex ey
+            rect metal1 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
+            square mcon $x $y 0.17
+        }
         via1 {
-            opamp_square metal1 $x $y 0.32
-            opamp_square metal2 $x $y 0.32
-            opamp_square via1 $x $y 0.26
+            lassign [expr {$dir eq "v" ? {0.13 0.16} : {0.16 0.13}}] ex ey
+            rect metal1 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
+            rect metal2 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
+            square via1 $x $y 0.26
         }
         via2 {
-            opamp_square metal2 $x $y 0.4
-            opamp_square metal3 $x $y 0.4
-            opamp_square via2 $x $y 0.28
-        }
-        via3 {
-            opamp_square metal3 $x $y 0.42
-            opamp_square metal4 $x $y 0.4
-            opamp_square via3 $x $y 0.32
+            lassign [expr {$dir eq "v" ? {0.14 0.185} : {0.185 0.14}}] ex ey
+            rect metal2 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
+            square metal3 $x $y 0.33
+            square via2 $x $y 0.28
         }
     }
 }
 
 # Draw the vias from metal bottom up to metal top at (x, y)
-proc opamp_stack {x y bottom top} {
+proc stack {x y bottom top} {
     for {set level $bottom} {$level < $top} {incr level} {
-        opamp_via via$level $x $y
+        via via$level $x $y
     }
     if {$bottom <= 3 && $top >= 3} {
-        opamp_square metal3 $x $y 0.5
+        square metal3 $x $y 0.5
     }
 }
 
-# Make a generated device and place its origin at (x, y) um
-proc opamp_device {name device parameters x y {orient 0}} {
+# Label a port on a metal rectangle
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Name an inner net on a metal rectangle, for probes
+proc name_net {name layer x1 y1 x2 y2} {
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    label $name c $layer
+}
+
+# Place a cell with its origin at (x, y) um
+proc place {cell name x y {orient 0}} {
     box 0 0 0 0
-    magic::gencell sky130::$device $name {*}$parameters
-    set def [instance list celldef $name]
-    select cell $name
-    delete
-    select clear
-    getcell $def $orient child 0 0 parent [opamp_grid $x]um [opamp_grid $y]um
+    getcell $cell $orient child 0 0 parent [on_grid $x]um [on_grid $y]um
     identify $name
     select clear
-    return $def
 }
+
+# Generate a kit device as a cell of its own and return the cell's name; with
+# size_var set, that variable gets the cell's box in um about its origin
+proc generate {name device parameters {size_var {}}} {
+    box 0 0 0 0
+    magic::gencell sky130::$device $name {*}$parameters
+    set cell [instance list celldef $name]
+    select cell $name
+    if {$size_var ne ""} {
+        upvar $size_var size
+        set size {}
+        foreach value [box values] {lappend size [expr {$value / 200.0}]}
+    }
+    delete
+    select clear
+    return $cell
+}
+
+# Generate a kit device and place its origin at (x, y) um
+proc device {name device parameters x y {orient 0}} {
+    set cell [generate $name $device $parameters]
+    place $cell $name $x $y $orient
+    return $cell
+}
+
+# Bounding box in um of one layer of a cell (the loaded one by default), in its
+# top (1) or bottom (-1) half or whole (0); {} where the layer is absent
+proc probe {layer {half 0} {cell {}}} {
+    if {$cell ne ""} {load $cell}
+    select top cell
+    set bb [box values]
+    if {$half > 0} {
+        box values [lindex $bb 0] 1 [lindex $bb 2] [lindex $bb 3]
+    } elseif {$half < 0} {
+        box values [lindex $bb 0] [lindex $bb 1] [lindex $bb 2] -1
+    }
+    select area $layer
+    set found [select bbox]
+    select clear
+    if {$found eq {0 0 1 1}} {return {}}
+    set um {}
+    foreach value $found {lappend um [expr {$value / 200.0}]}
+    return $um
+}
+
+# Bounding box in um of a cell drawn earlier
+proc cell_box {cell} {
+    load $cell
+    select top cell
+    set um {}
+    foreach value [box values] {lappend um [expr {$value / 200.0}]}
+    return $um
+}
+
+# Rectangle in um of a port label of a cell drawn earlier, in the cell's own coordinates
+proc label_box {cell name} {
+    load $cell
+    select top cell
+    findlabel $name
+    set um {}
+    foreach value [box values] {lappend um [expr {$value / 200.0}]}
+    return $um
+}
+
+# Devices with guard rings
+
+# Generate a MOS device with its guard ring once, and measure it about its centre
+proc mos_device {dev w l nf} {
+    global mos_devices
+    set key [list $dev $w $l $nf]
+    if {[info exists mos_devices($key)]} {return $mos_devices($key)}
+
+    set here [cellname list self]
+    set p [sky130::${dev}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    dict set p guard 1
+
+    # Contact the gates at the bottom only where their pads pass the metal1 area
+    # rule alone. The trim lines are static, and the bare top edge lets the channel
+    # above overlap the device.
+    if {$l >= 0.26} {dict set p topc 0}
+    set cell [generate probe_inst $dev $p]
+
+    # Thin and thick oxide devices paint different types
+    load $cell
+    set contacts [probe ndiffc]
+    set ring [probe psubdiffcont]
+    set ring_diff [probe psubdiff]
+    if {![llength $contacts]} {
+        set contacts [probe mvndiffc]
+        set ring [probe mvpsubdiffcont]
+        set ring_diff [probe mvpsubdiff]
+    }
+    if {![llength $contacts]} {
+        set contacts [probe pdiffc]
+        set ring [probe nsubdiffcont]
+        set ring_diff [probe nsubdiff]
+    }
+    set top [probe polycont 1]
+    set bottom [probe polycont -1]
+    set metal [probe m1]
+    load $here
+
+    # Stripes are the source/drain contact columns, nf + 1 of them
+    set first [expr {[lindex $contacts 0] + 0.085}]
+    set last [expr {[lindex $contacts 2] - 0.085}]
+    set info [dict create cell $cell w $w l $l nf $nf \
+        first $first pitch [expr {($last - $first) / $nf}] \
+        pad_top [expr {[llength $top] ? ([lindex $top 1] + [lindex $top 3]) / 2.0 : {}}] \
+        pad_bottom [expr {([lindex $bottom 1] + [lindex $bottom 3]) / 2.0}] \
+        ring_x [expr {[lindex $ring 2] - 0.085}] \
+        ring_y [expr {[lindex $ring 3] - 0.085}] \
+        edge_x [lindex $ring_diff 2] \
+        edge_y [lindex $ring_diff 3] \
+        metal_top [lindex $metal 3] \
+        alternate [expr {$nf > 1 && $l < 0.26}]]
+    set mos_devices($key) $info
+    return $info
+}
+
+# X of source/drain stripe k of a device centred at cx
+proc mos_stripe {info cx k} {
+    return [expr {$cx + [dict get $info first] + $k * [dict get $info pitch]}]
+}
+
+# X of gate g of a device centred at cx
+proc mos_gate {info cx g} {
+    return [expr {$cx + [dict get $info first] + ($g + 0.5) * [dict get $info pitch]}]
+}
+
+# Bar the gate pads on metal1 and return the y of the bottom bar. Where the gates have
+# pads at both ends, both rows get a bar, as a lone pad of a short gate is under the
+# minimum metal1 area, and alternating pads are joined on the given side.
+proc mos_gate_bars {info cx cy x_from x_to join_side} {
+    set nf [dict get $info nf]
+    set yb [expr {$cy + [dict get $info pad_bottom]}]
+    set g0 [mos_gate $info $cx 0]
+    set g1 [mos_gate $info $cx [expr {$nf - 1}]]
+    # A gate of L 0.5 or less gets a narrower bar, to keep 0.14 um from its stripes
+    set reach [expr {[dict get $info l] > 0.5 ? 0.21 : 0.14}]
+    set bottom [list [expr {min($g0 - $reach, $x_from)}] [expr {max($g1 + $reach, $x_to)}]]
+    if {[dict get $info pad_top] ne {}} {
+        set yt [expr {$cy + [dict get $info pad_top]}]
+        set top [list [expr {$g0 - 0.21}] [expr {$g1 + 0.21}]]
+        if {[dict get $info alternate]} {
+            if {$nf == 2} {set top [list [expr {$g1 - 0.21}] [expr {$g1 + 0.21}]]}
+            if {$join_side eq "left"} {
+                set xj [expr {[mos_stripe $info $cx 0] - 0.38}]
+                lset bottom 0 [expr {min([lindex $bottom 0], $xj - 0.085)}]
+                lset top 0 [expr {min([lindex $top 0], $xj - 0.085)}]
+            } else {
+                set xj [expr {[mos_stripe $info $cx $nf] + 0.38}]
+                lset bottom 1 [expr {max([lindex $bottom 1], $xj + 0.085)}]
+                lset top 1 [expr {max([lindex $top 1], $xj + 0.085)}]
+            }
+            rect m1 [expr {$xj - 0.085}] [expr {$yb - 0.115}] [expr {$xj + 0.085}] [expr {$yt + 0.115}]
+        }
+        rect m1 [lindex $top 0] [expr {$yt - 0.13}] [lindex $top 1] [expr {$yt + 0.13}]
+    }
+    rect m1 [lindex $bottom 0] [expr {$yb - 0.13}] [lindex $bottom 1] [expr {$yb + 0.13}]
+    return $yb
+}
+
+# Strap every other stripe (parity 0 or 1) onto a metal2 bar at y reaching x_end.
+# With from set, each stripe's metal1 is first carried from y = from to the via.
+proc mos_strap {info cx y parity x_end {from {}}} {
+    set nf [dict get $info nf]
+    set xs {}
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        set x [mos_stripe $info $cx $k]
+        if {$from ne {}} {
+            rect m1 [expr {$x - 0.13}] [expr {min($from, $y)}] [expr {$x + 0.13}] [expr {max($from, $y)}]
+        }
+        via via1 $x $y v
+        lappend xs $x
+    }
+    set x0 [expr {min([lindex $xs 0], $x_end)}]
+    set x1 [expr {max([lindex $xs end], $x_end)}]
+    rect m2 [expr {$x0 - 0.14}] [expr {$y - 0.185}] [expr {$x1 + 0.14}] [expr {$y + 0.185}]
+}
+
+# Tie a guard ring to metal1 with contacts along one side between a and b
+proc ring_contacts {side fixed a b} {
+    set n [expr {max(1, int(($b - $a) / 0.6))}]
+    for {set i 0} {$i <= $n} {incr i} {
+        set t [expr {$a + ($b - $a) * $i / double($n)}]
+        if {$side eq "h"} {via mcon $t $fixed h} else {via mcon $fixed $t v}
+    }
+}
+
+# Op-amp
 
 # Draw one row of fingers and wire it to horizontal metal2 tracks.
 # tracks maps a net to {y xl xr}, or to {rail y} for strips run straight out to a tap
@@ -101,7 +344,7 @@ proc opamp_mos_row {name device w l x0 y0 strips gates tracks {flip 0}} {
     set shift [expr {$pmos ? 0.18 : 0.155}]
     set gate_offset [expr {$pmos ? 0.235 : 0.19}]
     set sign [expr {$flip ? -1.0 : 1.0}]
-    opamp_device $name sky130_fd_pr__$device $parameters $x0 [expr {$y0 + $sign * $shift}] [expr {$flip ? "v" : "0"}]
+    device $name sky130_fd_pr__$device $parameters $x0 [expr {$y0 + $sign * $shift}] [expr {$flip ? "v" : "0"}]
 
     set pitch [expr {$l + 0.29}]
     set half [expr {$w / 2.0}]
@@ -113,7 +356,7 @@ proc opamp_mos_row {name device w l x0 y0 strips gates tracks {flip 0}} {
     foreach net [lsort -unique [concat $strips $gates]] {
         if {[dict exists $tracks $net] && [lindex [dict get $tracks $net] 0] ne "rail"} {
             lassign [dict get $tracks $net] y xl xr
-            opamp_rect metal2 $xl [expr {$y - 0.15}] $xr [expr {$y + 0.15}]
+            rect metal2 $xl [expr {$y - 0.15}] $xr [expr {$y + 0.15}]
         }
     }
 
@@ -127,7 +370,7 @@ proc opamp_mos_row {name device w l x0 y0 strips gates tracks {flip 0}} {
         set track [dict get $tracks $net]
         if {[lindex $track 0] eq "rail"} {
             set y [lindex $track 1]
-            opamp_rect metal1 [expr {$x - 0.13}] [expr {$y0 - $sign * ($half - 0.2)}] [expr {$x + 0.13}] $y
+            rect metal1 [expr {$x - 0.13}] [expr {$y0 - $sign * ($half - 0.2)}] [expr {$x + 0.13}] $y
             continue
         }
         set y [lindex $track 0]
@@ -136,10 +379,10 @@ proc opamp_mos_row {name device w l x0 y0 strips gates tracks {flip 0}} {
             error "$name: the track of $net at $y is on the gate side"
         }
         if {$r < -$half + 0.16} {
-            opamp_rect metal1 [expr {$x - 0.13}] [expr {$y0 - $sign * ($half - 0.2)}] [expr {$x + 0.13}] [expr {$y - $sign * 0.16}]
+            rect metal1 [expr {$x - 0.13}] [expr {$y0 - $sign * ($half - 0.2)}] [expr {$x + 0.13}] [expr {$y - $sign * 0.16}]
         }
-        opamp_via via1 $x $y
-        opamp_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        via via1 $x $y
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     }
 
     # Connect the gates
@@ -151,9 +394,9 @@ proc opamp_mos_row {name device w l x0 y0 strips gates tracks {flip 0}} {
         set inner [expr {$y0 + $sign * ($half - 0.3)}]
         set outer [expr {$y0 + $sign * $pad_high}]
         if {$i == 0 && $net eq [lindex $strips 0]} {
-            opamp_rect metal1 [expr {$left - 0.115}] $inner [expr {$left + 0.445}] $outer
+            rect metal1 [expr {$left - 0.115}] $inner [expr {$left + 0.445}] $outer
         } elseif {$i == $nf - 1 && $net eq [lindex $strips end]} {
-            opamp_rect metal1 [expr {$right - 0.445}] $inner [expr {$right + 0.115}] $outer
+            rect metal1 [expr {$right - 0.445}] $inner [expr {$right + 0.115}] $outer
         } else {
             if {![dict exists $tracks $net]} {
                 error "$name: gate $i on $net has no track"
@@ -162,8 +405,8 @@ proc opamp_mos_row {name device w l x0 y0 strips gates tracks {flip 0}} {
             if {$sign * ($y - $y0) < $pad_low + 0.16} {
                 error "$name: the track of gate net $net at $y is not beyond the gate contacts"
             }
-            opamp_rect metal1 [expr {$centre - 0.16}] [expr {$y0 + $sign * $pad_low}] [expr {$centre + 0.16}] [expr {$y + $sign * 0.16}]
-            opamp_via via1 $centre $y
+            rect metal1 [expr {$centre - 0.16}] [expr {$y0 + $sign * $pad_low}] [expr {$centre + 0.16}] [expr {$y + $sign * 0.16}]
+            via via1 $centre $y
         }
     }
     return [list [expr {$first - 0.145}] [expr {$first + $nf * $pitch + 0.145}]]
@@ -195,23 +438,23 @@ proc opamp_unit_row {pattern count drain_a drain_b gate_a gate_b source} {
 proc opamp_tap {kind xa ya xb yb} {
     set diff [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
     set cont [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
-    opamp_rect $diff $xa $ya $xb $yb
+    rect $diff $xa $ya $xb $yb
     if {($xb - $xa) > ($yb - $ya)} {
         set ym [expr {($ya + $yb) / 2.0}]
         set xa [expr {$xa + 0.14}]
         set xb [expr {$xb - 0.14}]
-        opamp_rect locali [expr {$xa - 0.08}] [expr {$ym - 0.085}] [expr {$xb + 0.08}] [expr {$ym + 0.085}]
-        opamp_rect $cont $xa [expr {$ym - 0.085}] $xb [expr {$ym + 0.085}]
-        opamp_rect viali $xa [expr {$ym - 0.085}] $xb [expr {$ym + 0.085}]
-        opamp_rect metal1 [expr {$xa - 0.06}] [expr {$ym - 0.145}] [expr {$xb + 0.06}] [expr {$ym + 0.145}]
+        rect locali [expr {$xa - 0.08}] [expr {$ym - 0.085}] [expr {$xb + 0.08}] [expr {$ym + 0.085}]
+        rect $cont $xa [expr {$ym - 0.085}] $xb [expr {$ym + 0.085}]
+        rect viali $xa [expr {$ym - 0.085}] $xb [expr {$ym + 0.085}]
+        rect metal1 [expr {$xa - 0.06}] [expr {$ym - 0.145}] [expr {$xb + 0.06}] [expr {$ym + 0.145}]
     } else {
         set xm [expr {($xa + $xb) / 2.0}]
         set ya [expr {$ya + 0.14}]
         set yb [expr {$yb - 0.14}]
-        opamp_rect locali [expr {$xm - 0.085}] [expr {$ya - 0.08}] [expr {$xm + 0.085}] [expr {$yb + 0.08}]
-        opamp_rect $cont [expr {$xm - 0.085}] $ya [expr {$xm + 0.085}] $yb
-        opamp_rect viali [expr {$xm - 0.085}] $ya [expr {$xm + 0.085}] $yb
-        opamp_rect metal1 [expr {$xm - 0.145}] [expr {$ya - 0.06}] [expr {$xm + 0.145}] [expr {$yb + 0.06}]
+        rect locali [expr {$xm - 0.085}] [expr {$ya - 0.08}] [expr {$xm + 0.085}] [expr {$yb + 0.08}]
+        rect $cont [expr {$xm - 0.085}] $ya [expr {$xm + 0.085}] $yb
+        rect viali [expr {$xm - 0.085}] $ya [expr {$xm + 0.085}] $yb
+        rect metal1 [expr {$xm - 0.145}] [expr {$ya - 0.06}] [expr {$xm + 0.145}] [expr {$yb + 0.06}]
     }
 }
 
@@ -230,7 +473,7 @@ proc opamp_res_array {name device l nx x0 y0} {
     dict set parameters l $l
     dict set parameters nx $nx
     dict set parameters guard 0
-    opamp_device $name sky130_fd_pr__$device $parameters $x0 $y0
+    device $name sky130_fd_pr__$device $parameters $x0 $y0
     set pitch [expr {$device eq "res_high_po_0p35" ? 0.83 : 1.17}]
     set xs {}
     for {set k 0} {$k < $nx} {incr k} {
@@ -244,13 +487,13 @@ proc opamp_res_array {name device l nx x0 y0} {
 proc opamp_res_bridge {xa xb y0 l end half} {
     set inner [expr {$y0 + $end * ($l / 2.0 + 1.55)}]
     set outer [expr {$y0 + $end * ($l / 2.0 + 2.05)}]
-    opamp_rect metal1 [expr {min($xa, $xb) - $half}] $inner [expr {max($xa, $xb) + $half}] $outer
+    rect metal1 [expr {min($xa, $xb) - $half}] $inner [expr {max($xa, $xb) + $half}] $outer
 }
 
 # Run a metal1 stub from a segment head out to a metal2 track at y and drop a via
 proc opamp_res_stub {x y0 l end y} {
-    opamp_rect metal1 [expr {$x - 0.13}] [expr {$y0 + $end * ($l / 2.0 + 1.8)}] [expr {$x + 0.13}] [expr {$y + $end * 0.16}]
-    opamp_via via1 $x $y
+    rect metal1 [expr {$x - 0.13}] [expr {$y0 + $end * ($l / 2.0 + 1.8)}] [expr {$x + 0.13}] [expr {$y + $end * 0.16}]
+    via via1 $x $y
 }
 
 # Track description {y xl xr} at offset dy from a row centre
@@ -260,7 +503,7 @@ proc opamp_t {y dy xl xr} {
 
 # Metal2 track from xa to xb centred on y
 proc opamp_track {xa xb y} {
-    opamp_rect metal2 $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}]
+    rect metal2 $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}]
 }
 
 # Wire two resistors interleaved in two-segment units, units listing the owner (A or B)
@@ -300,9 +543,9 @@ proc opamp_res_tie {x y0 l end half tap} {
     set inner [expr {$y0 + $end * ($l / 2.0 + 0.5)}]
     set outer [expr {$y0 + $end * ($l / 2.0 + 1.5)}]
     if {$tap < $x} {
-        opamp_rect metal1 [expr {$tap - 0.145}] $inner [expr {$x + $half}] $outer
+        rect metal1 [expr {$tap - 0.145}] $inner [expr {$x + $half}] $outer
     } else {
-        opamp_rect metal1 [expr {$x - $half}] $inner [expr {$tap + 0.145}] $outer
+        rect metal1 [expr {$x - $half}] $inner [expr {$tap + 0.145}] $outer
     }
 }
 
@@ -312,22 +555,14 @@ proc opamp_mim {name w l ny x y {orient 0}} {
     dict set parameters w $w
     dict set parameters l $l
     dict set parameters ny $ny
-    opamp_device $name sky130_fd_pr__cap_mim_m3_1 $parameters $x $y $orient
+    device $name sky130_fd_pr__cap_mim_m3_1 $parameters $x $y $orient
 }
 
 # Drop a via2 from a metal2 track onto the metal3 trunk at x, and note the reach
 proc opamp_drop {reach_name x y} {
     upvar $reach_name reach
-    opamp_via via2 $x $y
+    via via2 $x $y
     dict lappend reach $x $y
-}
-
-# Label a port on a metal rectangle
-proc opamp_port {name layer x1 y1 x2 y2} {
-    opamp_rect $layer $x1 $y1 $x2 $y2
-    box [opamp_grid $x1]um [opamp_grid $y1]um [opamp_grid $x2]um [opamp_grid $y2]um
-    label $name c $layer
-    port make
 }
 
 # Draw the cell opamp from the kit's device generators
@@ -390,9 +625,9 @@ proc draw_opamp {} {
     # Take cm1 up to the CCM top plate
     set cm1_x [lindex $rcm 1]
     opamp_res_stub $cm1_x $rs_y 14 1 23.925
-    opamp_rect metal2 [expr {$cm1_x - 0.15}] 23.925 [expr {$cm1_x + 0.15}] 31.8
-    opamp_stack $cm1_x 31.8 2 4
-    opamp_rect metal4 [expr {$cm1_x - 0.2}] 31.6 [expr {$cm1_x + 0.2}] 33.2
+    rect metal2 [expr {$cm1_x - 0.15}] 23.925 [expr {$cm1_x + 0.15}] 31.8
+    stack $cm1_x 31.8 2 4
+    rect metal4 [expr {$cm1_x - 0.2}] 31.6 [expr {$cm1_x + 0.2}] 33.2
 
     # Draw RL, wired from above
     set rl_y 38.5
@@ -465,8 +700,8 @@ proc draw_opamp {} {
         [dict create vss $vss rtail [opamp_t $y 0 -4.1 6.9] nbias $gate_bias]
     opamp_mos_row MTR nfet_01v8 4 1 11.0 $y {tail vss tail vss} {nbias nbias nbias} \
         [dict create vss $vss tail [opamp_t $y 0 8.9 29.6] nbias $gate_bias]
-    opamp_via via1 -$edge [expr {$y - 1.2}]
-    opamp_via via1 $edge [expr {$y - 1.2}]
+    via via1 -$edge [expr {$y - 1.2}]
+    via via1 $edge [expr {$y - 1.2}]
     foreach {net dy} {tail_left 0 tail_right 0 nbias 1.2 nbias 2.325 rd 1.2 inp 2.925 inn 3.525} {
         opamp_drop reach [dict get $trunk $net] [expr {$y + $dy}]
     }
@@ -494,8 +729,8 @@ proc draw_opamp {} {
             cmc [opamp_t $y 1.325 -16.8 32.8]]
     opamp_mos_row MSDL nfet_01v8 2 8 -21.415 $y {vss vss} {vss} [dict create vss $vss]
     opamp_mos_row MSDR nfet_01v8 2 8 21.415 $y {vss vss} {vss} [dict create vss $vss]
-    opamp_via via1 -$edge $y
-    opamp_via via1 $edge $y
+    via via1 -$edge $y
+    via via1 $edge $y
     foreach {net dy} {d1p -0.6 d1n 0.6 cmc 1.325} {
         opamp_drop reach [dict get $trunk $net] [expr {$y + $dy}]
     }
@@ -506,14 +741,14 @@ proc draw_opamp {} {
     opamp_mos_row M56 nfet_01v8 4.25 1 0 $y $strips $gates \
         [dict create vss [opamp_t $y -1.2 -$edge $edge] outp [opamp_t $y 0 -35.2 11.8] \
             outn [opamp_t $y 1.2 -11.8 35.2] nbias [opamp_t $y 2.45 -30.4 11.8]]
-    opamp_via via1 -$edge [expr {$y - 1.2}]
-    opamp_via via1 $edge [expr {$y - 1.2}]
+    via via1 -$edge [expr {$y - 1.2}]
+    via via1 $edge [expr {$y - 1.2}]
     foreach {net dy} {outp 0 outn 1.2 nbias 2.45} {
         opamp_drop reach [dict get $trunk $net] [expr {$y + $dy}]
     }
 
     # Put the PMOS block in one well with its ring
-    opamp_rect nwell -27.15 [expr {$pmos_bottom - 0.85}] 27.15 [expr {$pmos_top + 0.85}]
+    rect nwell -27.15 [expr {$pmos_bottom - 0.85}] 27.15 [expr {$pmos_top + 0.85}]
     opamp_ring n -26.3 $pmos_bottom 26.3 $pmos_top
 
     # Draw the second stage M3/M4
@@ -522,8 +757,8 @@ proc draw_opamp {} {
     opamp_mos_row M34 pfet_01v8 7 1 0 $y $strips $gates \
         [dict create vdd [opamp_t $y -2.0 -$edge $edge] outp [opamp_t $y 0 -35.2 22.1] \
             outn [opamp_t $y 2.0 -22.1 35.2] d1p [opamp_t $y 3.87 -34.4 22.1] d1n [opamp_t $y 4.47 -22.1 34.4]]
-    opamp_via via1 -$edge [expr {$y - 2.0}]
-    opamp_via via1 $edge [expr {$y - 2.0}]
+    via via1 -$edge [expr {$y - 2.0}]
+    via via1 $edge [expr {$y - 2.0}]
     foreach {net dy} {outp 0 outn 2.0 d1p 3.87 d1n 4.47} {
         opamp_drop reach [dict get $trunk $net] [expr {$y + $dy}]
     }
@@ -534,8 +769,8 @@ proc draw_opamp {} {
     opamp_mos_row MLF pfet_01v8_lvt 3.6 4 0 $y $strips $gates \
         [dict create vdd [opamp_t $y -1.2 -$edge $edge] d1p [opamp_t $y 0 -34.4 21.7] \
             d1n [opamp_t $y 1.2 -21.7 34.4] rd [opamp_t $y 2.17 -21.7 30.4]]
-    opamp_via via1 -$edge [expr {$y - 1.2}]
-    opamp_via via1 $edge [expr {$y - 1.2}]
+    via via1 -$edge [expr {$y - 1.2}]
+    via via1 $edge [expr {$y - 1.2}]
     foreach {net dy} {d1p 0 d1n 1.2 rd 2.17} {
         opamp_drop reach [dict get $trunk $net] [expr {$y + $dy}]
     }
@@ -567,12 +802,12 @@ proc draw_opamp {} {
     # 18 um units each, of the same area as the schematic's squares.
     opamp_mim CCML 25 25 2 -14.23 59.55 h
     opamp_mim CCMR 25 25 2 14.23 59.55
-    opamp_rect metal3 -0.8 33.55 0.8 85.55
+    rect metal3 -0.8 33.55 0.8 85.55
     foreach y {46.25 72.85} {
-        opamp_rect metal4 -1.5 [expr {$y - 12.0}] 1.5 [expr {$y + 12.0}]
+        rect metal4 -1.5 [expr {$y - 12.0}] 1.5 [expr {$y + 12.0}]
     }
     foreach {x y} [list 0 55.125 -$edge 55.125 $edge 55.125 -$edge 34.5 $edge 34.5] {
-        opamp_stack $x $y 1 3
+        stack $x $y 1 3
     }
 
     # Place CC1/CC2 outside the trunks, bottom plates on the outputs
@@ -581,8 +816,8 @@ proc draw_opamp {} {
     opamp_mim CC2 18 18 4 46.63 $miller
     foreach dy {-29.4 -9.8 9.8 29.4} {
         set y [expr {$miller + $dy}]
-        opamp_rect metal3 -36.9 [expr {$y - 1}] -35.0 [expr {$y + 1}]
-        opamp_rect metal3 35.0 [expr {$y - 1}] 36.9 [expr {$y + 1}]
+        rect metal3 -36.9 [expr {$y - 1}] -35.0 [expr {$y + 1}]
+        rect metal3 35.0 [expr {$y - 1}] 36.9 [expr {$y + 1}]
         dict lappend reach [dict get $trunk outp] $y
         dict lappend reach [dict get $trunk outn] $y
     }
@@ -591,24 +826,24 @@ proc draw_opamp {} {
     foreach side {-1 1} name {1 2} net {outp outn} zero_net {d1p d1n} {
         set orient [expr {$side < 0 ? "h" : "0"}]
         opamp_mim CS$name 12 12 1 [expr {$side * 43.63}] 22.1 $orient
-        opamp_rect metal4 [expr {$side * 37.5}] 21.1 [expr {$side * 35.0}] 23.1
-        opamp_via via3 [dict get $trunk $net] 22.1
+        rect metal4 [expr {$side * 37.5}] 21.1 [expr {$side * 35.0}] 23.1
+        via via3 [dict get $trunk $net] 22.1
         dict lappend reach [dict get $trunk $net] 22.1
-        opamp_rect metal3 [expr {$side * 39.0}] 13.3 [expr {$side * 41.0}] 15.9
-        opamp_via via2 [expr {$side * 40.0}] 13.5
+        rect metal3 [expr {$side * 39.0}] 13.3 [expr {$side * 41.0}] 15.9
+        via via2 [expr {$side * 40.0}] 13.5
 
         set rz [opamp_res_array RZ$name res_high_po_0p69 4 3 [expr {$side * 53.5}] 22.0]
         set x [lindex $rz 1]
         set stub [expr {$side * 45.9}]
-        opamp_rect metal4 [expr {$stub - 0.26}] 29.7 [expr {$stub + 0.26}] [expr {$miller - 38.6}]
-        opamp_stack $stub 29.9 2 4
+        rect metal4 [expr {$stub - 0.26}] 29.7 [expr {$stub + 0.26}] [expr {$miller - 38.6}]
+        stack $stub 29.9 2 4
         opamp_track $stub $x 29.9
         opamp_res_stub $x 22.0 4 1 29.9
         opamp_res_stub $x 22.0 4 -1 12.5
         opamp_track $x [dict get $trunk $zero_net] 12.5
         opamp_drop reach [dict get $trunk $zero_net] 12.5
         foreach dummy [list [lindex $rz 0] [lindex $rz 2]] {
-            opamp_rect metal1 [expr {$dummy - 0.295}] 1.0 [expr {$dummy + 0.295}] 26.0
+            rect metal1 [expr {$dummy - 0.295}] 1.0 [expr {$dummy + 0.295}] 26.0
         }
     }
     opamp_track -40.0 40.0 13.5
@@ -617,12 +852,12 @@ proc draw_opamp {} {
     # Draw the supply straps along the bottom and top edges
     opamp_tap p -56.5 0.55 56.5 1.0
     foreach {y1 y2} [list 0 2.0 [expr {$top - 2.0}] $top] {
-        opamp_rect metal1 -56.5 $y1 56.5 $y2
-        opamp_rect metal2 -56.5 $y1 56.5 $y2
-        opamp_rect via1 -56.2 [expr {$y1 + 0.3}] 56.2 [expr {$y2 - 0.3}]
+        rect metal1 -56.5 $y1 56.5 $y2
+        rect metal2 -56.5 $y1 56.5 $y2
+        rect via1 -56.2 [expr {$y1 + 0.3}] 56.2 [expr {$y2 - 0.3}]
     }
-    opamp_rect metal1 -26.75 1.5 26.75 2.7
-    opamp_rect metal1 -26.75 [expr {$pmos_top + 0.2}] 26.75 [expr {$top - 1.6}]
+    rect metal1 -26.75 1.5 26.75 2.7
+    rect metal1 -26.75 [expr {$pmos_top + 0.2}] 26.75 [expr {$top - 1.6}]
 
     # Run the port trunks down to the bottom edge
     foreach net {outp inp vcm outn inn cmc cmo} {
@@ -635,237 +870,20 @@ proc draw_opamp {} {
         set high [tcl::mathfunc::max {*}$ys]
         set low [expr {$low == 0 ? 0 : $low - 0.2}]
         set high [expr {$high == $top ? $top : $high + 0.2}]
-        opamp_rect metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+        rect metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
     }
 
     foreach net {outp inp vcm outn inn cmc cmo} {
         set x [dict get $trunk $net]
-        opamp_port $net metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
+        pin $net metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
     }
-    opamp_port ibias metal3 -19.2 [expr {$top - 1.0}] -18.8 $top
-    opamp_port vdd metal2 -56.5 [expr {$top - 2.0}] 56.5 $top
-    opamp_port vss metal2 -56.5 0 56.5 2.0
+    pin ibias metal3 -19.2 [expr {$top - 1.0}] -18.8 $top
+    pin vdd metal2 -56.5 [expr {$top - 2.0}] 56.5 $top
+    pin vss metal2 -56.5 0 56.5 2.0
     select clear
 }
 
 # Series-parallel resistor bank
-
-# Round to the 5 nm grid
-proc sprb_snap {v} {
-    return [expr {round($v * 200.0) / 200.0}]
-}
-
-# Paint a rectangle given in um
-proc sprb_paint {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    box values [sprb_snap $x0]um [sprb_snap $y0]um [sprb_snap $x1]um [sprb_snap $y1]um
-    paint $layer
-}
-
-# Paint a wire of the given width between two points on one axis, with square ends
-proc sprb_wire {layer width x0 y0 x1 y1} {
-    set h [expr {$width / 2.0}]
-    foreach v {x0 y0 x1 y1} {set $v [sprb_snap [set $v]]}
-    if {$x0 == $x1} {
-        sprb_paint $layer [expr {$x0 - $h}] [expr {min($y0, $y1) - $h}] \
-            [expr {$x0 + $h}] [expr {max($y0, $y1) + $h}]
-    } else {
-        sprb_paint $layer [expr {min($x0, $x1) - $h}] [expr {$y0 - $h}] \
-            [expr {max($x0, $x1) + $h}] [expr {$y0 + $h}]
-    }
-}
-
-# Contacts, each with its metal pads; dir is the axis of the longer pad
-proc sprb_mcon {x y {dir v}} {
-    set x [sprb_snap $x]
-    set y [sprb_snap $y]
-    if {$dir eq "v"} {set ex 0.115; set ey 0.145} else {set ex 0.145; set ey 0.115}
-    sprb_paint m1 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
-    sprb_paint mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-proc sprb_via1 {x y {dir v}} {
-    set x [sprb_snap $x]
-    set y [sprb_snap $y]
-    if {$dir eq "v"} {set ex 0.13; set ey 0.16} else {set ex 0.16; set ey 0.13}
-    sprb_paint m1 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
-    sprb_paint m2 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
-    sprb_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc sprb_via2 {x y {dir v}} {
-    set x [sprb_snap $x]
-    set y [sprb_snap $y]
-    if {$dir eq "v"} {set ex 0.14; set ey 0.185} else {set ex 0.185; set ey 0.14}
-    sprb_paint m2 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
-    sprb_paint m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    sprb_paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# Label a port over a rectangle of metal
-proc sprb_port {name layer x0 y0 x1 y1} {
-    sprb_paint $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make
-}
-
-# Bounding box in um of one layer of the loaded cell, or {} if absent
-proc sprb_probe {layer {half all}} {
-    select top cell
-    set bb [box values]
-    if {$half eq "top"} {
-        box values [lindex $bb 0] 1 [lindex $bb 2] [lindex $bb 3]
-    } elseif {$half eq "bottom"} {
-        box values [lindex $bb 0] [lindex $bb 1] [lindex $bb 2] -1
-    }
-    select area $layer
-    set sel [select bbox]
-    select clear
-    if {$sel eq {0 0 1 1}} {return {}}
-    set um {}
-    foreach v $sel {lappend um [expr {$v / 200.0}]}
-    return $um
-}
-
-# Generate an NMOS with its guard ring once, and measure it about its centre
-proc sprb_device {dev w l nf} {
-    global sprb_devices
-    set key [list $dev $w $l $nf]
-    if {[info exists sprb_devices($key)]} {return $sprb_devices($key)}
-
-    set here [cellname list self]
-    set p [sky130::${dev}_defaults]
-    dict set p w $w
-    dict set p l $l
-    dict set p nf $nf
-    dict set p guard 1
-
-    # Contact the gates at the bottom only where their pads pass the metal1 area
-    # rule alone. The trim lines are static, and the bare top edge lets the channel
-    # above overlap the device.
-    if {$l >= 0.26} {dict set p topc 0}
-    box values 0 0 0 0
-    magic::gencell sky130::$dev sprb_probe_inst {*}$p
-    set cell [instance list celldef sprb_probe_inst]
-    select cell sprb_probe_inst
-    delete
-    select clear
-
-    # Thin and thick oxide devices paint different types
-    load $cell
-    set contacts [sprb_probe ndiffc]
-    set ring [sprb_probe psubdiffcont]
-    set ring_diff [sprb_probe psubdiff]
-    if {![llength $contacts]} {
-        set contacts [sprb_probe mvndiffc]
-        set ring [sprb_probe mvpsubdiffcont]
-        set ring_diff [sprb_probe mvpsubdiff]
-    }
-    if {![llength $contacts]} {
-        set contacts [sprb_probe pdiffc]
-        set ring [sprb_probe nsubdiffcont]
-        set ring_diff [sprb_probe nsubdiff]
-    }
-    set top [sprb_probe polycont top]
-    set bottom [sprb_probe polycont bottom]
-    set metal [sprb_probe m1]
-    load $here
-
-    # Stripes are the source/drain contact columns, nf + 1 of them
-    set first [expr {[lindex $contacts 0] + 0.085}]
-    set last [expr {[lindex $contacts 2] - 0.085}]
-    set info [dict create cell $cell w $w l $l nf $nf \
-        first $first pitch [expr {($last - $first) / $nf}] \
-        pad_top [expr {[llength $top] ? ([lindex $top 1] + [lindex $top 3]) / 2.0 : {}}] \
-        pad_bottom [expr {([lindex $bottom 1] + [lindex $bottom 3]) / 2.0}] \
-        ring_x [expr {[lindex $ring 2] - 0.085}] \
-        ring_y [expr {[lindex $ring 3] - 0.085}] \
-        edge_x [lindex $ring_diff 2] \
-        edge_y [lindex $ring_diff 3] \
-        metal_top [lindex $metal 3] \
-        alternate [expr {$nf > 1 && $l < 0.26}]]
-    set sprb_devices($key) $info
-    return $info
-}
-
-# Place a measured device with its centre at (x, y)
-proc sprb_place {info name x y} {
-    set inst [getcell [dict get $info cell] child 0 0 parent [sprb_snap $x]um [sprb_snap $y]um]
-    select cell $inst
-    identify $name
-    select clear
-}
-
-# X of source/drain stripe k of a device centred at cx
-proc sprb_stripe {info cx k} {
-    return [expr {$cx + [dict get $info first] + $k * [dict get $info pitch]}]
-}
-
-# X of gate g of a device centred at cx
-proc sprb_gate {info cx g} {
-    return [expr {$cx + [dict get $info first] + ($g + 0.5) * [dict get $info pitch]}]
-}
-
-# Bar the gate pads on metal1 and return the y of the bottom bar. Where the gates have
-# pads at both ends, both rows get a bar, as a lone pad of a short gate is under the
-# minimum metal1 area, and alternating pads are joined on the given side.
-proc sprb_gate_bars {info cx cy x_from x_to join_side} {
-    set nf [dict get $info nf]
-    set yb [expr {$cy + [dict get $info pad_bottom]}]
-    set g0 [sprb_gate $info $cx 0]
-    set g1 [sprb_gate $info $cx [expr {$nf - 1}]]
-    # A gate of L 0.5 or less gets a narrower bar, to keep 0.14 um from its stripes
-    set reach [expr {[dict get $info l] > 0.5 ? 0.21 : 0.14}]
-    set bottom [list [expr {min($g0 - $reach, $x_from)}] [expr {max($g1 + $reach, $x_to)}]]
-    if {[dict get $info pad_top] ne {}} {
-        set yt [expr {$cy + [dict get $info pad_top]}]
-        set top [list [expr {$g0 - 0.21}] [expr {$g1 + 0.21}]]
-        if {[dict get $info alternate]} {
-            if {$nf == 2} {set top [list [expr {$g1 - 0.21}] [expr {$g1 + 0.21}]]}
-            if {$join_side eq "left"} {
-                set xj [expr {[sprb_stripe $info $cx 0] - 0.38}]
-                lset bottom 0 [expr {min([lindex $bottom 0], $xj - 0.085)}]
-                lset top 0 [expr {min([lindex $top 0], $xj - 0.085)}]
-            } else {
-                set xj [expr {[sprb_stripe $info $cx $nf] + 0.38}]
-                lset bottom 1 [expr {max([lindex $bottom 1], $xj + 0.085)}]
-                lset top 1 [expr {max([lindex $top 1], $xj + 0.085)}]
-            }
-            sprb_paint m1 [expr {$xj - 0.085}] [expr {$yb - 0.115}] [expr {$xj + 0.085}] [expr {$yt + 0.115}]
-        }
-        sprb_paint m1 [lindex $top 0] [expr {$yt - 0.13}] [lindex $top 1] [expr {$yt + 0.13}]
-    }
-    sprb_paint m1 [lindex $bottom 0] [expr {$yb - 0.13}] [lindex $bottom 1] [expr {$yb + 0.13}]
-    return $yb
-}
-
-# Strap every other stripe (parity 0 or 1) onto a metal2 bar at y reaching x_end.
-# With from set, each stripe's metal1 is first carried from y = from to the via.
-proc sprb_strap {info cx y parity x_end {from {}}} {
-    set nf [dict get $info nf]
-    set xs {}
-    for {set k $parity} {$k <= $nf} {incr k 2} {
-        set x [sprb_stripe $info $cx $k]
-        if {$from ne {}} {
-            sprb_paint m1 [expr {$x - 0.13}] [expr {min($from, $y)}] [expr {$x + 0.13}] [expr {max($from, $y)}]
-        }
-        sprb_via1 $x $y v
-        lappend xs $x
-    }
-    set x0 [expr {min([lindex $xs 0], $x_end)}]
-    set x1 [expr {max([lindex $xs end], $x_end)}]
-    sprb_paint m2 [expr {$x0 - 0.14}] [expr {$y - 0.185}] [expr {$x1 + 0.14}] [expr {$y + 0.185}]
-}
-
-# Tie a guard ring to metal1 with contacts along one side between a and b
-proc sprb_ring_side {side fixed a b} {
-    set n [expr {max(1, int(($b - $a) / 0.6))}]
-    for {set i 0} {$i <= $n} {incr i} {
-        set t [expr {$a + ($b - $a) * $i / double($n)}]
-        if {$side eq "h"} {sprb_mcon $t $fixed h} else {sprb_mcon $fixed $t v}
-    }
-}
 
 # Metal3 lines of a placed switch as {x y0 y1}: trim line, drain link, source link
 proc sprb_lines {s trim_y} {
@@ -930,12 +948,12 @@ proc draw_sprb {} {
     # Measure the switches: drain on the odd stripes, source on the even ones
     set slices {}
     foreach i {0 1 2} drain {b n1 n2} source {n1 n2 x} size $coarse_switches {
-        set info [sprb_device $switch_device {*}$size]
+        set info [mos_device $switch_device {*}$size]
         lappend slices [dict create name c$i info $info row 0 trim trim_coarse\[$i\] \
             drain $drain source $source]
     }
     foreach i {0 1 2 3 4} size $fine_switches {
-        set info [sprb_device $switch_device {*}$size]
+        set info [mos_device $switch_device {*}$size]
         lappend slices [dict create name f$i info $info row 1 trim trim_fine\[$i\] \
             drain x source p$i]
     }
@@ -984,15 +1002,10 @@ proc draw_sprb {} {
     dict set p m $m
     dict set p roverlap 1
     dict set p guard 1
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 sprb_array_probe {*}$p
-    set array_cell [instance list celldef sprb_array_probe]
-    select cell sprb_array_probe
-    delete
-    select clear
+    set array_cell [generate array_proto sky130_fd_pr__res_high_po_0p69 $p]
     load $array_cell
-    set heads [sprb_probe xpolycontact]
-    set ring [sprb_probe psubdiffcont]
+    set heads [probe xpolycontact]
+    set ring [probe psubdiffcont]
     select top cell
     set array_bb [box values]
     load sprb
@@ -1010,7 +1023,7 @@ proc draw_sprb {} {
         set base [expr {max($base, $vdd_top + 0.3 - $rail, \
             $vdd_top + 0.775 - [dict get $info pad_bottom] - [dict get $info edge_y])}]
     }
-    set row_base [list [sprb_snap $base]]
+    set row_base [list [on_grid $base]]
     set row_top {0 0}
     foreach row {0 1} {
         foreach s $slices {
@@ -1019,12 +1032,12 @@ proc draw_sprb {} {
             lset row_top $row [expr {max([lindex $row_top $row], \
                 [lindex $row_base $row] + 2 * [dict get $info edge_y])}]
         }
-        if {$row == 0} {lappend row_base [sprb_snap [expr {[lindex $row_top 0] + $ring_gap}]]}
+        if {$row == 0} {lappend row_base [on_grid [expr {[lindex $row_top 0] + $ring_gap}]]}
     }
     set index 0
     foreach s $slices {
         set info [dict get $s info]
-        dict set s cy [sprb_snap [expr {[lindex $row_base [dict get $s row]] + [dict get $info edge_y]}]]
+        dict set s cy [on_grid [expr {[lindex $row_base [dict get $s row]] + [dict get $info edge_y]}]]
         lset slices $index $s
         incr index
     }
@@ -1065,7 +1078,7 @@ proc draw_sprb {} {
                 set cx [expr {min($width - $margin - $edge, $width - $line_margin - [tcl::mathfunc::max {*}$offs])}]
                 if {[llength $prev]} {set cx [expr {min($cx, $prev - $edge)}]}
             }
-            set cx [sprb_snap $cx]
+            set cx [on_grid $cx]
             while {1} {
                 dict set s cx $cx
                 set mine [sprb_lines $s $trim_y([dict get $s trim])]
@@ -1075,7 +1088,7 @@ proc draw_sprb {} {
                     error "sprb: the switches of row $row do not fit in $width um"
                 }
                 if {[sprb_clear $mine $placed $line_pitch]} break
-                set cx [sprb_snap [expr {$cx + $step}]]
+                set cx [on_grid [expr {$cx + $step}]]
             }
             lset slices $index $s
             lappend placed {*}$mine
@@ -1107,7 +1120,7 @@ proc draw_sprb {} {
     lappend head_rel [expr {[lindex $heads 3] - 1.08}]
     lappend head_h 0.95
 
-    set array_cx [sprb_snap [expr {$width / 2.0 - ([lindex $array_um 0] + [lindex $array_um 2]) / 2.0}]]
+    set array_cx [on_grid [expr {$width / 2.0 - ([lindex $array_um 0] + [lindex $array_um 2]) / 2.0}]]
     set colx {}
     for {set i 0} {$i < $cols} {incr i} {
         lappend colx [expr {$array_cx + $col_x0 + $i * $col_pitch}]
@@ -1200,13 +1213,13 @@ proc draw_sprb {} {
         set channel_y0 [expr {max($channel_y0, [dict get $s cy] + [dict get $s lift] + [dict get $s strap] + 0.65, \
             [dict get $s cy] + [dict get $info metal_top] + 0.29)}]
     }
-    set channel_y0 [sprb_snap $channel_y0]
+    set channel_y0 [on_grid $channel_y0]
     set last_track [expr {$channel_y0 + 0.6 * ($tracks - 1)}]
     set array_y [expr {max([lindex $row_top 1] + 0.45 - [lindex $ring 1], \
         $last_track + 0.3 - [lindex $head_rel $o])}]
-    set array_y [sprb_snap $array_y]
+    set array_y [on_grid $array_y]
     foreach net [array names track] {
-        set track_y($net) [sprb_snap [expr {$channel_y0 + 0.6 * $track($net)}]]
+        set track_y($net) [on_grid [expr {$channel_y0 + 0.6 * $track($net)}]]
     }
 
     set head_y {}
@@ -1217,10 +1230,7 @@ proc draw_sprb {} {
     set height [expr {ceil(($array_y + [lindex $array_um 3] + 0.3) * 100.0) / 100.0}]
 
     # Place the array
-    set inst [getcell $array_cell child 0 0 parent [sprb_snap $array_cx]um [sprb_snap $array_y]um]
-    select cell $inst
-    identify rarray
-    select clear
+    place $array_cell rarray $array_cx $array_y
 
     # Join the columns of each run at alternate ends: first column, direction, columns
     foreach run $runs {
@@ -1233,7 +1243,7 @@ proc draw_sprb {} {
             set x1 [expr {max([lindex $colx $c0], [lindex $colx $c1]) + 0.295}]
             set yc [lindex $head_y $j]
             set hh [expr {[lindex $head_h $j] - 0.1}]
-            sprb_paint m1 $x0 [expr {$yc - $hh}] $x1 [expr {$yc + $hh}]
+            rect m1 $x0 [expr {$yc - $hh}] $x1 [expr {$yc + $hh}]
         }
     }
 
@@ -1241,8 +1251,8 @@ proc draw_sprb {} {
     if {$dummy_rows} {
         for {set col 1} {$col < $cols - 1} {incr col} {
             set x [lindex $colx $col]
-            sprb_paint m1 [expr {$x - 0.295}] [lindex $head_y 0] [expr {$x + 0.295}] [lindex $head_y 1]
-            sprb_paint m1 [expr {$x - 0.295}] [lindex $head_y [expr {$m - 1}]] \
+            rect m1 [expr {$x - 0.295}] [lindex $head_y 0] [expr {$x + 0.295}] [lindex $head_y 1]
+            rect m1 [expr {$x - 0.295}] [lindex $head_y [expr {$m - 1}]] \
                 [expr {$x + 0.295}] [lindex $head_y $m]
         }
     }
@@ -1250,25 +1260,25 @@ proc draw_sprb {} {
     # Fill units shorted to their node: y below the parallel part, a below the fixed part
     foreach col {2 34} {
         set x [lindex $colx $col]
-        sprb_paint m1 [expr {$x - 0.295}] [lindex $head_y $o] [expr {$x + 0.295}] \
+        rect m1 [expr {$x - 0.295}] [lindex $head_y $o] [expr {$x + 0.295}] \
             [lindex $head_y [expr {$o + 1}]]
     }
 
     # Join y at the ends of the parallel part and of the largest branch
     set yc [lindex $head_y $o]
     set hh [expr {[lindex $head_h $o] - 0.1}]
-    sprb_paint m1 [expr {[lindex $colx 2] - 0.295}] [expr {$yc - $hh}] \
+    rect m1 [expr {[lindex $colx 2] - 0.295}] [expr {$yc - $hh}] \
         [expr {[lindex $colx 3] + 0.295}] [expr {$yc + $hh}]
 
     # Dummy columns: every head shorted and tied to the guard ring
     foreach {col ring_x} [list 0 $ring_left [expr {$cols - 1}] $ring_right] {
         set x [lindex $colx $col]
-        sprb_paint m1 [expr {$x - 0.295}] [expr {[lindex $head_y 0] - 0.85}] \
+        rect m1 [expr {$x - 0.295}] [expr {[lindex $head_y 0] - 0.85}] \
             [expr {$x + 0.295}] [expr {[lindex $head_y $m] + 0.85}]
         foreach j [list 0 [expr {$m / 2}] $m] {
             set yc [lindex $head_y $j]
-            sprb_paint m1 [expr {min($x, $ring_x)}] [expr {$yc - 0.15}] [expr {max($x, $ring_x)}] [expr {$yc + 0.15}]
-            sprb_mcon $ring_x $yc v
+            rect m1 [expr {min($x, $ring_x)}] [expr {$yc - 0.15}] [expr {max($x, $ring_x)}] [expr {$yc + 0.15}]
+            via mcon $ring_x $yc v
         }
     }
 
@@ -1277,31 +1287,31 @@ proc draw_sprb {} {
         set x [lindex $colx $col]
         set y [expr {[lindex $head_y [expr {$o + $j}]] + $dy}]
         set target $tap_x($net)
-        sprb_via1 $x $y h
-        sprb_wire m2 0.3 $x $y $target $y
-        sprb_via2 $target $y h
-        sprb_wire m3 0.3 $target $y $target $track_y($net)
+        via via1 $x $y h
+        line m2 0.3 $x $y $target $y 1
+        via via2 $target $y h
+        line m3 0.3 $target $y $target $track_y($net) 1
     }
 
     # The y node at the top of the last branch
     set xj [expr {([lindex $colx 33] + [lindex $colx 34]) / 2.0}]
     set yj [lindex $head_y [expr {$o + $rows}]]
-    sprb_via1 $xj $yj h
-    sprb_wire m2 0.3 $xj $yj $y_top_x $yj
-    sprb_via2 $y_top_x $yj h
-    sprb_wire m3 0.3 $y_top_x $yj $y_top_x $track_y(y)
-    sprb_via2 $y_top_x $track_y(y) h
+    via via1 $xj $yj h
+    line m2 0.3 $xj $yj $y_top_x $yj 1
+    via via2 $y_top_x $yj h
+    line m3 0.3 $y_top_x $yj $y_top_x $track_y(y) 1
+    via via2 $y_top_x $track_y(y) h
 
     # Drops from the bottom heads to the channel tracks
     foreach {net col} $drops {
         set x [lindex $colx $col]
-        sprb_wire m1 0.3 $x [lindex $head_y $o] $x $track_y($net)
-        sprb_via1 $x $track_y($net) h
+        line m1 0.3 $x [lindex $head_y $o] $x $track_y($net) 1
+        via via1 $x $track_y($net) h
     }
 
     # Channel tracks
     foreach net [array names track] {
-        sprb_paint m2 [expr {max(0, $track_lo($net) - 0.3)}] [expr {$track_y($net) - 0.15}] \
+        rect m2 [expr {max(0, $track_lo($net) - 0.3)}] [expr {$track_y($net) - 0.15}] \
             [expr {min($width, $track_hi($net) + 0.3)}] [expr {$track_y($net) + 0.15}]
     }
 
@@ -1316,71 +1326,71 @@ proc draw_sprb {} {
         set xt [expr {$cx + [dict get $s off_trim]}]
         set source [dict get $s source]
         set drain [dict get $s drain]
-        sprb_place $info [dict get $s name] $cx $cy
+        place [dict get $info cell] [dict get $s name] $cx $cy
 
         # Straps: source above the centre, drain below
         set d [dict get $s strap]
         set lift [dict get $s lift]
         set riser [expr {$lift > 0 ? $cy : {}}]
-        sprb_strap $info $cx [expr {$cy + $lift + $d}] 0 $xs $riser
-        sprb_strap $info $cx [expr {$cy + $lift - $d}] 1 $xd $riser
-        sprb_via2 $xs [expr {$cy + $lift + $d}] v
-        sprb_via2 $xd [expr {$cy + $lift - $d}] v
-        sprb_wire m3 0.3 $xs [expr {$cy + $d}] $xs $track_y($source)
-        sprb_via2 $xs $track_y($source) v
-        sprb_wire m3 0.3 $xd [expr {$cy - $d}] $xd $track_y($drain)
-        sprb_via2 $xd $track_y($drain) v
+        mos_strap $info $cx [expr {$cy + $lift + $d}] 0 $xs $riser
+        mos_strap $info $cx [expr {$cy + $lift - $d}] 1 $xd $riser
+        via via2 $xs [expr {$cy + $lift + $d}] v
+        via via2 $xd [expr {$cy + $lift - $d}] v
+        line m3 0.3 $xs [expr {$cy + $d}] $xs $track_y($source) 1
+        via via2 $xs $track_y($source) v
+        line m3 0.3 $xd [expr {$cy - $d}] $xd $track_y($drain) 1
+        via via2 $xd $track_y($drain) v
 
         # Gate bars, fed by the trim line from the bus
-        set yb [sprb_gate_bars $info $cx $cy $xt $xt left]
-        sprb_via1 $xt $yb h
-        sprb_wire m2 0.28 $xt $yb $xt [expr {$yb - 0.45}]
-        sprb_via2 $xt [expr {$yb - 0.45}] v
+        set yb [mos_gate_bars $info $cx $cy $xt $xt left]
+        via via1 $xt $yb h
+        line m2 0.28 $xt $yb $xt [expr {$yb - 0.45}] 1
+        via via2 $xt [expr {$yb - 0.45}] v
         set trim [dict get $s trim]
-        sprb_via2 $xt $trim_y($trim) v
-        sprb_wire m3 0.3 $xt $trim_y($trim) $xt [expr {$yb - 0.45}]
+        via via2 $xt $trim_y($trim) v
+        line m3 0.3 $xt $trim_y($trim) $xt [expr {$yb - 0.45}] 1
 
         # Guard ring onto the row's vss rail
         set rail [expr {$cy - [dict get $info ring_y]}]
-        sprb_ring_side h $rail [expr {$cx - [dict get $info ring_x] + 0.2}] \
+        ring_contacts h $rail [expr {$cx - [dict get $info ring_x] + 0.2}] \
             [expr {$cx + [dict get $info ring_x] - 0.2}]
-        lappend rails [sprb_snap $rail]
+        lappend rails [on_grid $rail]
     }
 
     # vss rails under the rows, across the cell
     set rails [lsort -unique -real $rails]
     foreach rail $rails {
-        sprb_paint m1 0 [expr {$rail - 0.15}] $width [expr {$rail + 0.15}]
+        rect m1 0 [expr {$rail - 0.15}] $width [expr {$rail + 0.15}]
     }
 
     # Top vss strap on the array guard ring
-    sprb_ring_side h $ring_top [expr {$ring_left + 0.3}] [expr {$ring_right - 0.3}]
-    sprb_paint m1 0 [expr {$ring_top - 0.15}] $width [expr {$ring_top + 0.15}]
-    sprb_paint m2 0 [expr {$height - 1.0}] $width $height
+    ring_contacts h $ring_top [expr {$ring_left + 0.3}] [expr {$ring_right - 0.3}]
+    rect m1 0 [expr {$ring_top - 0.15}] $width [expr {$ring_top + 0.15}]
+    rect m2 0 [expr {$height - 1.0}] $width $height
     for {set x 0.5} {$x < $width - 0.3} {set x [expr {$x + 2.0}]} {
-        sprb_via1 $x $ring_top h
+        via via1 $x $ring_top h
     }
 
     # vss straps on both edges, joined to the bus, every rail and the top strap
     foreach x0 [list 0 [expr {$width - 1.0}]] {
         set xc [expr {$x0 + 0.5}]
-        sprb_paint m3 $x0 0 [expr {$x0 + 1.0}] $height
-        sprb_via2 $xc 0.5 v
-        sprb_via2 $xc [expr {$height - 0.5}] v
+        rect m3 $x0 0 [expr {$x0 + 1.0}] $height
+        via via2 $xc 0.5 v
+        via via2 $xc [expr {$height - 0.5}] v
         foreach rail $rails {
-            sprb_via1 $xc $rail h
-            sprb_via2 $xc $rail h
+            via via1 $xc $rail h
+            via via2 $xc $rail h
         }
     }
 
     # Ports, in the schematic's order
-    sprb_port a m2 [expr {$width - 0.6}] [expr {$track_y(a) - 0.15}] $width [expr {$track_y(a) + 0.15}]
-    sprb_port b m2 0 [expr {$track_y(b) - 0.15}] 0.6 [expr {$track_y(b) + 0.15}]
+    pin a m2 [expr {$width - 0.6}] [expr {$track_y(a) - 0.15}] $width [expr {$track_y(a) + 0.15}]
+    pin b m2 0 [expr {$track_y(b) - 0.15}] 0.6 [expr {$track_y(b) + 0.15}]
     foreach name $trim_names {
-        sprb_port $name m2 0 [expr {$trim_y($name) - 0.15}] $width [expr {$trim_y($name) + 0.15}]
+        pin $name m2 0 [expr {$trim_y($name) - 0.15}] $width [expr {$trim_y($name) + 0.15}]
     }
-    sprb_port vdd m2 0 [lindex $vdd_bus 0] $width [lindex $vdd_bus 1]
-    sprb_port vss m2 0 [lindex $vss_bus 0] $width [lindex $vss_bus 1]
+    pin vdd m2 0 [lindex $vdd_bus 0] $width [lindex $vdd_bus 1]
+    pin vss m2 0 [lindex $vss_bus 0] $width [lindex $vss_bus 1]
 
     select clear
     units {*}$saved_units
@@ -1392,18 +1402,12 @@ proc draw_sprb {} {
 # Generate one MIM cell and return its name and its geometry about the origin:
 # bottom plate, capm, top plate and the bottom plate's metal4 strip on the right
 proc mim_cell {name w l} {
-    box values 0 0 0 0
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set p w $w
     dict set p l $l
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
-    set cell [instance list celldef $name]
-    select cell $name
-    set bb [box values]
-    delete
-    select clear
-    set plate_hx [expr {([lindex $bb 2] - [lindex $bb 0]) / 400.0}]
-    set plate_hy [expr {([lindex $bb 3] - [lindex $bb 1]) / 400.0}]
+    set cell [generate $name sky130_fd_pr__cap_mim_m3_1 $p bb]
+    set plate_hx [expr {([lindex $bb 2] - [lindex $bb 0]) / 2.0}]
+    set plate_hy [expr {([lindex $bb 3] - [lindex $bb 1]) / 2.0}]
     set capm_x0 [expr {-$plate_hx + 0.2}]
     set capm_x1 [expr {$capm_x0 + $w}]
     set capm_hy [expr {$plate_hy - 0.2}]
@@ -1415,13 +1419,10 @@ proc mim_cell {name w l} {
 
 # Place a MIM cell at (x, y); with short set, tie its top plate to its bottom plate
 proc mim_place {mim name x y {short 0}} {
-    set inst [getcell [dict get $mim cell] child 0 0 parent [top_grid $x]um [top_grid $y]um]
-    select cell $inst
-    identify $name
-    select clear
+    place [dict get $mim cell] $name $x $y
     if {$short} {
         dict with mim {
-            top_rect metal4 [expr {$x + $top_x1 - 1.0}] [expr {$y - $top_hy}] \
+            rect metal4 [expr {$x + $top_x1 - 1.0}] [expr {$y - $top_hy}] \
                 [expr {$x + $strip_x0 + 0.2}] [expr {$y + $top_hy}]
         }
     }
@@ -1519,19 +1520,19 @@ proc draw_c1array {} {
             set low $bn_y0
             set high $bn_y1
         }
-        top_rect metal3 [expr {$x - $hx}] $low [expr {$x + $hx}] $strip_top
-        top_rect metal4 [expr {$x - $hx}] $low [expr {$x + $hx}] $high
-        top_rect via3 [expr {$x - $hx + 0.3}] [expr {$low + 0.3}] [expr {$x + $hx - 0.3}] [expr {$high - 0.3}]
+        rect metal3 [expr {$x - $hx}] $low [expr {$x + $hx}] $strip_top
+        rect metal4 [expr {$x - $hx}] $low [expr {$x + $hx}] $high
+        rect via3 [expr {$x - $hx + 0.3}] [expr {$low + 0.3}] [expr {$x + $hx - 0.3}] [expr {$high - 0.3}]
     }
 
     # Tie the side rings to the outer columns, A on the left and B on the right, below the spines
     set ahx [dict get $along plate_hx]
     foreach x [list $ring_left $ring_right] {
-        top_rect metal3 [expr {$x - $ahx}] [expr {$y_low - [dict get $along plate_hy]}] \
+        rect metal3 [expr {$x - $ahx}] [expr {$y_low - [dict get $along plate_hy]}] \
             [expr {$x + $ahx}] [expr {$y_high + [dict get $along plate_hy]}]
     }
-    top_rect metal3 [expr {$ring_left}] [expr {$y_low - 6.0}] [expr {[lindex $xs 0] - $hx + 0.5}] [expr {$y_low + 6.0}]
-    top_rect metal3 [expr {$x_right + $hx - 0.5}] [expr {$y_low - 6.0}] $ring_right [expr {$y_low + 6.0}]
+    rect metal3 [expr {$ring_left}] [expr {$y_low - 6.0}] [expr {[lindex $xs 0] - $hx + 0.5}] [expr {$y_low + 6.0}]
+    rect metal3 [expr {$x_right + $hx - 0.5}] [expr {$y_low - 6.0}] $ring_right [expr {$y_low + 6.0}]
 
     # Top plates of C1: a metal4 spine left of every column, up to its bus
     set top_x0 [dict get $core top_x0]
@@ -1542,7 +1543,7 @@ proc draw_c1array {} {
         set spine_x0 [expr {$spine_x1 - $spine_w}]
         for {set r 1} {$r < $rows - 1} {incr r} {
             set y [lindex $ys $r]
-            top_rect metal4 $spine_x0 [expr {$y - $top_hy}] [expr {$x + $top_x0 + 0.5}] [expr {$y + $top_hy}]
+            rect metal4 $spine_x0 [expr {$y - $top_hy}] [expr {$x + $top_x0 + 0.5}] [expr {$y + $top_hy}]
         }
         if {[lindex $pattern $k] eq "A"} {
             set low $ta_y0
@@ -1551,8 +1552,8 @@ proc draw_c1array {} {
             set low $tb_y0
             set high $tb_y1
         }
-        top_rect metal4 $spine_x0 [expr {[lindex $ys 1] - $top_hy}] $spine_x1 $high
-        top_rect via3 [expr {$spine_x0 + 0.1}] [expr {$low + 0.1}] [expr {$spine_x1 - 0.1}] [expr {$high - 0.1}]
+        rect metal4 $spine_x0 [expr {[lindex $ys 1] - $top_hy}] $spine_x1 $high
+        rect via3 [expr {$spine_x0 + 0.1}] [expr {$low + 0.1}] [expr {$spine_x1 - 0.1}] [expr {$high - 0.1}]
     }
 
     # Top plates of the sub-arrays: metal5 bars along rows 0 and 5, P nearer the
@@ -1563,17 +1564,17 @@ proc draw_c1array {} {
     set bars [list P [expr {$y_low + 4.0}] P [expr {$y_high - 4.0}] N [expr {$y_low - 4.0}] N [expr {$y_high + 4.0}]]
     foreach {half y} $bars {
         set x [expr {$half eq "P" ? $sp_x : $sn_x}]
-        top_rect metal5 [expr {$x - 1.0}] [expr {$y - 1.0}] $bar_end [expr {$y + 1.0}]
+        rect metal5 [expr {$x - 1.0}] [expr {$y - 1.0}] $bar_end [expr {$y + 1.0}]
     }
-    top_rect metal5 [expr {$sp_x - 1.0}] [expr {$y_low + 3.0}] [expr {$sp_x + 1.0}] [expr {$y_high - 3.0}]
-    top_rect metal5 [expr {$sn_x - 1.0}] [expr {$y_low - 5.0}] [expr {$sn_x + 1.0}] [expr {$y_high + 5.0}]
+    rect metal5 [expr {$sp_x - 1.0}] [expr {$y_low + 3.0}] [expr {$sp_x + 1.0}] [expr {$y_high - 3.0}]
+    rect metal5 [expr {$sn_x - 1.0}] [expr {$y_low - 5.0}] [expr {$sn_x + 1.0}] [expr {$y_high + 5.0}]
     set centre [expr {([dict get $sub capm_x0] + [dict get $sub capm_x1]) / 2.0}]
     for {set k 0} {$k < $cols} {incr k} {
         set half [expr {[lindex $pattern $k] eq "A" ? "P" : "N"}]
         foreach {bar_half y} $bars {
             if {$bar_half ne $half} continue
             foreach dx {-6.0 0.0 6.0} {
-                top_via via4 [expr {[lindex $xs $k] + $centre + $dx}] $y
+                via via4 [expr {[lindex $xs $k] + $centre + $dx}] $y
             }
         }
     }
@@ -1585,54 +1586,54 @@ proc draw_c1array {} {
     set x_bessel 3.15
     set x_legendre 3.95
     set device sky130_fd_pr__nfet_03v3_nvt
-    set switch [sprb_device $device 5 0.5 8]
-    set hold [sprb_device $device 1 0.5 1]
-    set ninv [sprb_device sky130_fd_pr__nfet_01v8 1 0.15 1]
-    set pinv [sprb_device sky130_fd_pr__pfet_01v8 2 0.15 1]
+    set switch [mos_device $device 5 0.5 8]
+    set hold [mos_device $device 1 0.5 1]
+    set ninv [mos_device sky130_fd_pr__nfet_01v8 1 0.15 1]
+    set pinv [mos_device sky130_fd_pr__pfet_01v8 2 0.15 1]
 
     # Bessel switches, P then N, drains (even stripes) on the top plates' buses
     set sw_y [expr {$y_high + 4.5}]
     set xp 8.8
     set xn [expr {$xp + 2 * [dict get $switch edge_x] + 0.75}]
-    sprb_place $switch XMsp $xp $sw_y
-    sprb_place $switch XMsn $xn $sw_y
+    place [dict get $switch cell] XMsp $xp $sw_y
+    place [dict get $switch cell] XMsn $xn $sw_y
     set d 1.25
     foreach x [list $xp $xn] {
-        sprb_strap $switch $x [expr {$sw_y + $d}] 0 [sprb_stripe $switch $x 0]
-        sprb_strap $switch $x [expr {$sw_y - $d}] 1 [sprb_stripe $switch $x 7]
-        sprb_ring_side h [expr {$sw_y - [dict get $switch ring_y]}] \
+        mos_strap $switch $x [expr {$sw_y + $d}] 0 [mos_stripe $switch $x 0]
+        mos_strap $switch $x [expr {$sw_y - $d}] 1 [mos_stripe $switch $x 7]
+        ring_contacts h [expr {$sw_y - [dict get $switch ring_y]}] \
             [expr {$x - [dict get $switch ring_x] + 0.2}] [expr {$x + [dict get $switch ring_x] - 0.2}]
     }
-    set bar_y [sprb_gate_bars $switch $xp $sw_y $x_bessel $xn left]
-    sprb_gate_bars $switch $xn $sw_y $xp $xn left
-    top_via via1 $x_bessel $bar_y
+    set bar_y [mos_gate_bars $switch $xp $sw_y $x_bessel $xn left]
+    mos_gate_bars $switch $xn $sw_y $xp $xn left
+    via via1 $x_bessel $bar_y
     set rail [expr {$sw_y - [dict get $switch ring_y]}]
-    top_rect metal1 $x_vss [expr {$rail - 0.15}] [expr {$xn + [dict get $switch ring_x]}] [expr {$rail + 0.15}]
-    top_stack $x_vss $rail 1 3
+    rect metal1 $x_vss [expr {$rail - 0.15}] [expr {$xn + [dict get $switch ring_x]}] [expr {$rail + 0.15}]
+    stack $x_vss $rail 1 3
 
     # Their drains up to ta (P) and tb (N); tb stops short of the P riser
-    set rise_p [sprb_stripe $switch $xp 0]
-    set rise_n [sprb_stripe $switch $xn 0]
+    set rise_p [mos_stripe $switch $xp 0]
+    set rise_n [mos_stripe $switch $xn 0]
     foreach {x top} [list $rise_p $ta_y1 $rise_n $tb_y1] {
-        top_via via2 $x [expr {$sw_y + $d}]
-        top_wire metal3 0.5 $x [expr {$sw_y + $d}] $x $top
+        via via2 $x [expr {$sw_y + $d}]
+        line metal3 0.5 $x [expr {$sw_y + $d}] $x $top
     }
     set ta_x0 [expr {$rise_p - 0.5}]
     set tb_x0 [expr {$rise_n - 0.5}]
-    top_port ta metal3 $ta_x0 $ta_y0 $x_right $ta_y1
-    top_port tb metal3 $tb_x0 $tb_y0 $x_right $tb_y1
+    pin ta metal3 $ta_x0 $ta_y0 $x_right $ta_y1
+    pin tb metal3 $tb_x0 $tb_y0 $x_right $tb_y1
 
     # Their sources onto the sub-array verticals through metal4
-    set src_p [sprb_stripe $switch $xp 7]
-    set src_n [sprb_stripe $switch $xn 7]
+    set src_p [mos_stripe $switch $xp 7]
+    set src_n [mos_stripe $switch $xn 7]
     set yp [expr {$y_high - 4.0}]
-    top_stack $src_p [expr {$sw_y - $d}] 2 4
-    top_wire metal4 1.2 $src_p [expr {$sw_y - $d + 0.6}] $src_p [expr {$yp - 0.6}]
-    top_wire metal4 1.2 [expr {$src_p - 0.6}] $yp [expr {$sp_x + 0.6}] $yp
-    top_via via4 $sp_x $yp
-    top_stack $src_n [expr {$sw_y - $d}] 2 4
-    top_wire metal4 1.2 [expr {$src_n - 0.6}] [expr {$sw_y - $d}] [expr {$sn_x + 0.6}] [expr {$sw_y - $d}]
-    top_via via4 $sn_x [expr {$sw_y - $d}]
+    stack $src_p [expr {$sw_y - $d}] 2 4
+    line metal4 1.2 $src_p [expr {$sw_y - $d + 0.6}] $src_p [expr {$yp - 0.6}]
+    line metal4 1.2 [expr {$src_p - 0.6}] $yp [expr {$sp_x + 0.6}] $yp
+    via via4 $sp_x $yp
+    stack $src_n [expr {$sw_y - $d}] 2 4
+    line metal4 1.2 [expr {$src_n - 0.6}] [expr {$sw_y - $d}] [expr {$sn_x + 0.6}] [expr {$sw_y - $d}]
+    via via4 $sn_x [expr {$sw_y - $d}]
 
     # Mode inverter, PMOS above NMOS: bessel in, legendre out
     set inv_x 8.0
@@ -1640,70 +1641,70 @@ proc draw_c1array {} {
     set ny [expr {$y_high - 13.0}]
     set pd [expr {[dict get $pinv w] / 4.0}]
     set nd [expr {max(0.25, [dict get $ninv w] / 4.0)}]
-    sprb_place $pinv XMip $inv_x $py
-    sprb_place $ninv XMin $inv_x $ny
-    top_rect nwell [expr {$inv_x - [dict get $pinv edge_x] - 0.2}] [expr {$py - [dict get $pinv edge_y] - 0.2}] \
+    place [dict get $pinv cell] XMip $inv_x $py
+    place [dict get $ninv cell] XMin $inv_x $ny
+    rect nwell [expr {$inv_x - [dict get $pinv edge_x] - 0.2}] [expr {$py - [dict get $pinv edge_y] - 0.2}] \
         [expr {$inv_x + [dict get $pinv edge_x] + 0.2}] [expr {$py + [dict get $pinv edge_y] + 0.2}]
     foreach {info y d} [list $pinv $py $pd $ninv $ny $nd] {
-        sprb_strap $info $inv_x [expr {$y + $d}] 0 $x_legendre
-        sprb_strap $info $inv_x [expr {$y - $d}] 1 [expr {$inv_x + 1.0}]
-        top_via via2 [expr {$inv_x + 1.0}] [expr {$y - $d}]
-        set gate_y [sprb_gate_bars $info $inv_x $y $x_bessel $inv_x left]
-        top_via via1 $x_bessel $gate_y
+        mos_strap $info $inv_x [expr {$y + $d}] 0 $x_legendre
+        mos_strap $info $inv_x [expr {$y - $d}] 1 [expr {$inv_x + 1.0}]
+        via via2 [expr {$inv_x + 1.0}] [expr {$y - $d}]
+        set gate_y [mos_gate_bars $info $inv_x $y $x_bessel $inv_x left]
+        via via1 $x_bessel $gate_y
     }
-    top_wire metal3 0.4 $x_vdd [expr {$py - $pd}] [expr {$inv_x + 1.0}] [expr {$py - $pd}]
-    top_wire metal3 0.4 $x_vss [expr {$ny - $nd}] [expr {$inv_x + 1.0}] [expr {$ny - $nd}]
+    line metal3 0.4 $x_vdd [expr {$py - $pd}] [expr {$inv_x + 1.0}] [expr {$py - $pd}]
+    line metal3 0.4 $x_vss [expr {$ny - $nd}] [expr {$inv_x + 1.0}] [expr {$ny - $nd}]
     set prail [expr {$py + [dict get $pinv ring_y]}]
-    sprb_ring_side h $prail [expr {$inv_x - [dict get $pinv ring_x] + 0.2}] [expr {$inv_x + [dict get $pinv ring_x] - 0.2}]
-    top_rect metal1 $x_vdd [expr {$prail - 0.15}] [expr {$inv_x + [dict get $pinv ring_x]}] [expr {$prail + 0.15}]
-    top_stack $x_vdd $prail 1 3
+    ring_contacts h $prail [expr {$inv_x - [dict get $pinv ring_x] + 0.2}] [expr {$inv_x + [dict get $pinv ring_x] - 0.2}]
+    rect metal1 $x_vdd [expr {$prail - 0.15}] [expr {$inv_x + [dict get $pinv ring_x]}] [expr {$prail + 0.15}]
+    stack $x_vdd $prail 1 3
     set nrail [expr {$ny - [dict get $ninv ring_y]}]
-    sprb_ring_side h $nrail [expr {$inv_x - [dict get $ninv ring_x] + 0.2}] [expr {$inv_x + [dict get $ninv ring_x] - 0.2}]
-    top_rect metal1 $x_vss [expr {$nrail - 0.15}] [expr {$inv_x + [dict get $ninv ring_x]}] [expr {$nrail + 0.15}]
-    top_stack $x_vss $nrail 1 3
+    ring_contacts h $nrail [expr {$inv_x - [dict get $ninv ring_x] + 0.2}] [expr {$inv_x + [dict get $ninv ring_x] - 0.2}]
+    rect metal1 $x_vss [expr {$nrail - 0.15}] [expr {$inv_x + [dict get $ninv ring_x]}] [expr {$nrail + 0.15}]
+    stack $x_vss $nrail 1 3
 
     # Hold switches, P then N: stripe 0 on the plate bus, stripe 1 on the sub-array
     # Their straps sit 0.3 um higher than a centred pair, to clear the gate bar of a 1 um device.
     set hold_y [expr {$y_low + 9.0}]
     set hp 9.0
     set hn 14.0
-    sprb_place $hold XMhp $hp $hold_y
-    sprb_place $hold XMhn $hn $hold_y
+    place [dict get $hold cell] XMhp $hp $hold_y
+    place [dict get $hold cell] XMhn $hn $hold_y
     foreach {x plate_y sub_y sub_x} [list $hp $bp_y1 [expr {$y_low + 4.0}] $sp_x $hn $bn_y1 [expr {$y_low - 4.0}] $sn_x] {
-        set plate_x [sprb_stripe $hold $x 0]
-        set link_x [sprb_stripe $hold $x 1]
-        sprb_strap $hold $x [expr {$hold_y + 0.6}] 0 $plate_x
-        sprb_strap $hold $x $hold_y 1 $link_x
-        top_via via2 $plate_x [expr {$hold_y + 0.6}]
-        top_wire metal3 0.4 $plate_x [expr {$plate_y - 1.0}] $plate_x [expr {$hold_y + 0.6}]
-        top_stack $plate_x [expr {$plate_y - 1.0}] 3 4
-        top_via via2 $link_x $hold_y
-        top_wire metal3 0.4 $link_x $sub_y $link_x $hold_y
-        top_stack $link_x $sub_y 3 4
-        top_wire metal4 1.2 [expr {$link_x - 0.6}] $sub_y [expr {$sub_x + 0.6}] $sub_y
-        top_via via4 $sub_x $sub_y
-        sprb_ring_side h [expr {$hold_y - [dict get $hold ring_y]}] \
+        set plate_x [mos_stripe $hold $x 0]
+        set link_x [mos_stripe $hold $x 1]
+        mos_strap $hold $x [expr {$hold_y + 0.6}] 0 $plate_x
+        mos_strap $hold $x $hold_y 1 $link_x
+        via via2 $plate_x [expr {$hold_y + 0.6}]
+        line metal3 0.4 $plate_x [expr {$plate_y - 1.0}] $plate_x [expr {$hold_y + 0.6}]
+        stack $plate_x [expr {$plate_y - 1.0}] 3 4
+        via via2 $link_x $hold_y
+        line metal3 0.4 $link_x $sub_y $link_x $hold_y
+        stack $link_x $sub_y 3 4
+        line metal4 1.2 [expr {$link_x - 0.6}] $sub_y [expr {$sub_x + 0.6}] $sub_y
+        via via4 $sub_x $sub_y
+        ring_contacts h [expr {$hold_y - [dict get $hold ring_y]}] \
             [expr {$x - [dict get $hold ring_x] + 0.2}] [expr {$x + [dict get $hold ring_x] - 0.2}]
     }
-    set gate_y [sprb_gate_bars $hold $hp $hold_y $x_legendre $hn left]
-    sprb_gate_bars $hold $hn $hold_y $hp $hn left
-    top_via via1 $x_legendre $gate_y
+    set gate_y [mos_gate_bars $hold $hp $hold_y $x_legendre $hn left]
+    mos_gate_bars $hold $hn $hold_y $hp $hn left
+    via via1 $x_legendre $gate_y
     set hrail [expr {$hold_y - [dict get $hold ring_y]}]
-    top_rect metal1 $x_vss [expr {$hrail - 0.15}] [expr {$hn + [dict get $hold ring_x]}] [expr {$hrail + 0.15}]
-    top_stack $x_vss $hrail 1 3
+    rect metal1 $x_vss [expr {$hrail - 0.15}] [expr {$hn + [dict get $hold ring_x]}] [expr {$hrail + 0.15}]
+    stack $x_vss $hrail 1 3
 
     # Bottom-plate buses, from the holds to the right edge
-    top_port bp metal4 [expr {$hp - 1.0}] $bp_y0 $cell_w $bp_y1
-    top_port bn metal4 [expr {$hn - 1.0}] $bn_y0 $cell_w $bn_y1
+    pin bp metal4 [expr {$hp - 1.0}] $bp_y0 $cell_w $bp_y1
+    pin bn metal4 [expr {$hn - 1.0}] $bn_y0 $cell_w $bn_y1
 
     # Vertical lines and their ports at the top edge
-    top_wire metal3 1.0 $x_vss [expr {$hrail - 0.5}] $x_vss $ta_y1
-    top_wire metal3 1.0 $x_vdd [expr {$py - $pd - 0.2}] $x_vdd $ta_y1
-    top_wire metal2 0.3 $x_bessel [expr {$ny - 1.2}] $x_bessel $ta_y1
-    top_wire metal2 0.3 $x_legendre [expr {$gate_y - 0.2}] $x_legendre [expr {$py + $pd + 0.2}]
-    top_port vss metal3 [expr {$x_vss - 0.5}] [expr {$ta_y1 - 1.0}] [expr {$x_vss + 0.5}] $ta_y1
-    top_port vdd metal3 [expr {$x_vdd - 0.5}] [expr {$ta_y1 - 1.0}] [expr {$x_vdd + 0.5}] $ta_y1
-    top_port bessel metal2 [expr {$x_bessel - 0.15}] [expr {$ta_y1 - 1.0}] [expr {$x_bessel + 0.15}] $ta_y1
+    line metal3 1.0 $x_vss [expr {$hrail - 0.5}] $x_vss $ta_y1
+    line metal3 1.0 $x_vdd [expr {$py - $pd - 0.2}] $x_vdd $ta_y1
+    line metal2 0.3 $x_bessel [expr {$ny - 1.2}] $x_bessel $ta_y1
+    line metal2 0.3 $x_legendre [expr {$gate_y - 0.2}] $x_legendre [expr {$py + $pd + 0.2}]
+    pin vss metal3 [expr {$x_vss - 0.5}] [expr {$ta_y1 - 1.0}] [expr {$x_vss + 0.5}] $ta_y1
+    pin vdd metal3 [expr {$x_vdd - 0.5}] [expr {$ta_y1 - 1.0}] [expr {$x_vdd + 0.5}] $ta_y1
+    pin bessel metal2 [expr {$x_bessel - 0.15}] [expr {$ta_y1 - 1.0}] [expr {$x_bessel + 0.15}] $ta_y1
 
     select clear
     units {*}$saved_units
@@ -1712,152 +1713,21 @@ proc draw_c1array {} {
 
 # Input integrator
 
-# Snap a length in um to the 5 nm grid
-proc top_grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-# Paint one rectangle, corners in um
-proc top_rect {layer x1 y1 x2 y2} {
-    set xa [top_grid [expr {min($x1, $x2)}]]
-    set xb [top_grid [expr {max($x1, $x2)}]]
-    set ya [top_grid [expr {min($y1, $y2)}]]
-    set yb [top_grid [expr {max($y1, $y2)}]]
-    box ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
-
-# Paint a wire of a given width between two points on one axis
-proc top_wire {layer width x1 y1 x2 y2} {
-    set half [expr {$width / 2.0}]
-    if {$x1 == $x2} {
-        top_rect $layer [expr {$x1 - $half}] $y1 [expr {$x2 + $half}] $y2
-    } else {
-        top_rect $layer $x1 [expr {$y1 - $half}] $x2 [expr {$y2 + $half}]
-    }
-}
-
-# Draw one via with its landing pads
-proc top_via {cut x y} {
-    switch $cut {
-        via1 {
-            top_rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-            top_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-            top_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-        }
-        via2 {
-            top_rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-            top_rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-            top_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-        }
-        via3 {
-            top_rect metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
-            top_rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-            top_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-        }
-        via4 {
-            top_rect metal4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-            top_rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-            top_rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-        }
-    }
-}
-
-# Draw the vias from metal bottom up to metal top at (x, y)
-proc top_stack {x y bottom top} {
-    for {set level $bottom} {$level < $top} {incr level} {
-        top_via via$level $x $y
-    }
-    if {$bottom <= 3 && $top >= 3} {
-        top_rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    }
-}
-
-# Bounding box in um of a cell drawn earlier
-proc top_bbox {cell} {
-    load $cell
-    select top cell
-    set um {}
-    foreach value [box values] {lappend um [expr {$value / 200.0}]}
-    return $um
-}
-
-# Rectangle in um of a port label of a cell drawn earlier, in the cell's own coordinates
-proc top_label {cell name} {
-    load $cell
-    select top cell
-    findlabel $name
-    set um {}
-    foreach value [box values] {lappend um [expr {$value / 200.0}]}
-    return $um
-}
-
-# Box in um of one layer inside a cell, in its top (1) or bottom (-1) half
-proc top_probe {cell layer half} {
-    load $cell
-    select top cell
-    set bb [box values]
-    if {$half > 0} {
-        box values [lindex $bb 0] 1 [lindex $bb 2] [lindex $bb 3]
-    } else {
-        box values [lindex $bb 0] [lindex $bb 1] [lindex $bb 2] -1
-    }
-    select area $layer
-    set found [select bbox]
-    select clear
-    set um {}
-    foreach value $found {lappend um [expr {$value / 200.0}]}
-    return $um
-}
-
-# Place a cell with its origin at (x, y) um
-proc top_place {cell name x y {orient 0}} {
-    box 0 0 0 0
-    getcell $cell $orient child 0 0 parent [top_grid $x]um [top_grid $y]um
-    identify $name
-    select clear
-}
-
-# Label a port on a metal rectangle
-proc top_port {name layer x1 y1 x2 y2} {
-    top_rect $layer $x1 $y1 $x2 $y2
-    box [top_grid $x1]um [top_grid $y1]um [top_grid $x2]um [top_grid $y2]um
-    label $name c $layer
-    port make
-}
-
-# Name an inner net on a metal rectangle, for probes
-proc top_name {name layer x1 y1 x2 y2} {
-    box [top_grid $x1]um [top_grid $y1]um [top_grid $x2]um [top_grid $y2]um
-    label $name c $layer
-}
-
-# Generate one phase-lead resistor cell and return its name
-proc top_resistor {name l} {
-    set parameters [sky130::sky130_fd_pr__res_high_po_2p85_defaults]
-    dict set parameters l $l
-    dict set parameters guard 0
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 $name {*}$parameters
-    set cell [instance list celldef $name]
-    select cell $name
-    delete
-    select clear
-    return $cell
-}
-
 # Draw the cell integ_in: op-amp, eight banks, the C1 array and the phase-lead resistors
 proc draw_integ_in {} {
     draw_opamp
     lassign [draw_sprb] bank_w bank_h
     lassign [draw_c1array] c1_w c1_h rise_a rise_b
-    set opamp_box [top_bbox opamp]
+    set opamp_box [cell_box opamp]
     set opamp_half [lindex $opamp_box 2]
     set opamp_h [lindex $opamp_box 3]
     set rz_l 3.37
-    set rz_cell [top_resistor rz_proto $rz_l]
-    set rz_metal_top [top_probe $rz_cell metal1 1]
-    set rz_metal_bottom [top_probe $rz_cell metal1 -1]
+    set parameters [sky130::sky130_fd_pr__res_high_po_2p85_defaults]
+    dict set parameters l $rz_l
+    dict set parameters guard 0
+    set rz_cell [generate rz_proto sky130_fd_pr__res_high_po_2p85 $parameters]
+    set rz_metal_top [probe metal1 1 $rz_cell]
+    set rz_metal_bottom [probe metal1 -1 $rz_cell]
 
     if {[cellname list exists integ_in] ne "0"} {
         cellname delete integ_in
@@ -1891,164 +1761,164 @@ proc draw_integ_in {} {
     set right [expr {$supply_vdd + 2.5}]
 
     # Place the blocks
-    top_place c1array c1array 0 0
-    top_place opamp amp $opamp_x $opamp_top 180
+    place c1array c1array 0 0
+    place opamp amp $opamp_x $opamp_top 180
     set k 0
     foreach {name a b} $banks {
         set x [expr {$gap + $k * ($bank_w + $gap)}]
-        top_place sprb bank_$name $x $bank_top v
+        place sprb bank_$name $x $bank_top v
         dict set bank_x $name $x
         incr k
     }
     set xp [expr {$c1_w + 4.0}]
     set xn [expr {$c1_w + 10.5}]
     set yr 12.0
-    top_place $rz_cell rzp $xp $yr
-    top_place $rz_cell rzn $xn $yr
+    place $rz_cell rzp $xp $yr
+    place $rz_cell rzn $xn $yr
 
     # Draw the channel tracks; the op-amp's own nets run from their trunks to the right edge
     foreach net $tracks {
         set y [dict get $track $net]
         switch $net {
-            vgp - vgn {top_wire metal2 0.6 1.0 $y [expr {$opamp_x + 34.5}] $y}
-            outp - outn {top_wire metal2 0.6 0 $y $right $y}
-            fbp - fbn - inp - inn {top_wire metal2 0.6 $left $y $row_end $y}
-            bessel {top_wire metal2 0.6 $left $y 4.0 $y}
-            default {top_wire metal2 0.6 [expr {$opamp_x - 36.0}] $y $right $y}
+            vgp - vgn {line metal2 0.6 1.0 $y [expr {$opamp_x + 34.5}] $y}
+            outp - outn {line metal2 0.6 0 $y $right $y}
+            fbp - fbn - inp - inn {line metal2 0.6 $left $y $row_end $y}
+            bessel {line metal2 0.6 $left $y 4.0 $y}
+            default {line metal2 0.6 [expr {$opamp_x - 36.0}] $y $right $y}
         }
     }
 
     # Run each bank's a and b down its side gap to the channel
     foreach {name a b} $banks {
         set x [dict get $bank_x $name]
-        lassign [top_label sprb a] ax1 ay1 ax2 ay2
-        lassign [top_label sprb b] bx1 by1 bx2 by2
+        lassign [label_box sprb a] ax1 ay1 ax2 ay2
+        lassign [label_box sprb b] bx1 by1 bx2 by2
         load integ_in
         set ya [expr {$bank_top - ($ay1 + $ay2) / 2.0}]
         set yb [expr {$bank_top - ($by1 + $by2) / 2.0}]
         set xa [expr {$x + $bank_w + 0.85}]
         set xb [expr {$x - 0.85}]
-        top_wire metal2 0.3 [expr {$x + $ax1}] $ya [expr {$xa + 0.2}] $ya
-        top_wire metal2 0.3 [expr {$xb - 0.2}] $yb [expr {$x + $bx2}] $yb
-        top_via via2 $xa $ya
-        top_via via2 $xb $yb
-        top_wire metal3 0.5 $xa [dict get $track $a] $xa $ya
-        top_wire metal3 0.5 $xb [dict get $track $b] $xb $yb
-        top_via via2 $xa [dict get $track $a]
-        top_via via2 $xb [dict get $track $b]
+        line metal2 0.3 [expr {$x + $ax1}] $ya [expr {$xa + 0.2}] $ya
+        line metal2 0.3 [expr {$xb - 0.2}] $yb [expr {$x + $bx2}] $yb
+        via via2 $xa $ya
+        via via2 $xb $yb
+        line metal3 0.5 $xa [dict get $track $a] $xa $ya
+        line metal3 0.5 $xb [dict get $track $b] $xb $yb
+        via via2 $xa [dict get $track $a]
+        via via2 $xb [dict get $track $b]
     }
 
     # Bridge the trim bus and the supplies across the gaps, out to the left edge
     foreach pin {vss vdd trim_coarse[2] trim_coarse[1] trim_coarse[0]
                  trim_fine[4] trim_fine[3] trim_fine[2] trim_fine[1] trim_fine[0]} {
-        lassign [top_label sprb $pin] x1 y1 x2 y2
+        lassign [label_box sprb $pin] x1 y1 x2 y2
         load integ_in
         set ya [expr {$bank_top - $y2}]
         set yb [expr {$bank_top - $y1}]
         set end [expr {$pin in {vss vdd} ? $supply_vdd + 1.0 : $row_end}]
-        top_rect metal2 $left $ya $end $yb
-        top_port $pin metal2 $left $ya [expr {$left + 1.0}] $yb
+        rect metal2 $left $ya $end $yb
+        pin $pin metal2 $left $ya [expr {$left + 1.0}] $yb
         dict set bus $pin [list $ya $yb]
     }
 
     # Join the op-amp's vss (its top strap) and vdd (its bottom strap) to the bus
-    lassign [top_label opamp vss] x1 y1 x2 y2
+    lassign [label_box opamp vss] x1 y1 x2 y2
     load integ_in
     set vss_y [expr {$opamp_top - ($y1 + $y2) / 2.0}]
-    lassign [top_label opamp vdd] x1 y1 x2 y2
+    lassign [label_box opamp vdd] x1 y1 x2 y2
     load integ_in
     set vdd_y [expr {$opamp_top - ($y1 + $y2) / 2.0}]
-    top_wire metal2 2.0 [expr {$opamp_x + $opamp_half - 1.0}] $vss_y [expr {$supply_vss + 1.0}] $vss_y
-    top_wire metal2 2.0 [expr {$opamp_x + $opamp_half - 1.0}] $vdd_y [expr {$supply_vdd + 1.0}] $vdd_y
+    line metal2 2.0 [expr {$opamp_x + $opamp_half - 1.0}] $vss_y [expr {$supply_vss + 1.0}] $vss_y
+    line metal2 2.0 [expr {$opamp_x + $opamp_half - 1.0}] $vdd_y [expr {$supply_vdd + 1.0}] $vdd_y
     foreach {net x y0} [list vss $supply_vss $vss_y vdd $supply_vdd $vdd_y] {
         lassign [dict get $bus $net] ya yb
         set yc [expr {($ya + $yb) / 2.0}]
-        top_wire metal4 2.0 $x [expr {$y0 - 1.0}] $x [expr {$yc + 0.4}]
+        line metal4 2.0 $x [expr {$y0 - 1.0}] $x [expr {$yc + 0.4}]
         foreach y [list $y0 $yc] {
             foreach dx {-0.5 0.5} {
-                top_stack [expr {$x + $dx}] $y 2 4
+                stack [expr {$x + $dx}] $y 2 4
             }
         }
     }
 
     # Feed the mode devices from the bus down the left edge
     foreach net {vss vdd} {
-        lassign [top_label c1array $net] x1 y1 x2 y2
+        lassign [label_box c1array $net] x1 y1 x2 y2
         load integ_in
         set x [expr {($x1 + $x2) / 2.0}]
         set y [expr {($y1 + $y2) / 2.0}]
         lassign [dict get $bus $net] ya yb
         set yc [expr {($ya + $yb) / 2.0}]
-        top_stack $x $y 3 4
-        top_stack $x $yc 2 4
-        top_wire metal4 0.8 $x [expr {$y - 0.3}] $x [expr {$yc + 0.3}]
+        stack $x $y 3 4
+        stack $x $yc 2 4
+        line metal4 0.8 $x [expr {$y - 0.3}] $x [expr {$yc + 0.3}]
     }
 
     # Bring the op-amp's port trunks up to their tracks
     foreach {pin net} {inp vgp inn vgn outp oap outn oan cmo cmo cmc cmc vcm vcm} {
-        lassign [top_label opamp $pin] x1 y1 x2 y2
+        lassign [label_box opamp $pin] x1 y1 x2 y2
         load integ_in
         set x [expr {$opamp_x - ($x1 + $x2) / 2.0}]
         set y [dict get $track $net]
-        top_wire metal3 0.4 $x [expr {$opamp_top - 0.5}] $x [expr {$y + 0.2}]
-        top_via via2 $x $y
+        line metal3 0.4 $x [expr {$opamp_top - 0.5}] $x [expr {$y + 0.2}]
+        via via2 $x $y
     }
 
     # Take ibias down from the op-amp's lower edge to the cell's
-    lassign [top_label opamp ibias] x1 y1 x2 y2
+    lassign [label_box opamp ibias] x1 y1 x2 y2
     load integ_in
     set x [expr {$opamp_x - ($x1 + $x2) / 2.0}]
-    top_wire metal3 0.4 $x 0 $x [expr {$opamp_top - $y1}]
-    top_port ibias metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
+    line metal3 0.4 $x 0 $x [expr {$opamp_top - $y1}]
+    pin ibias metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
 
     # C1 top plates: ta up to vgn and tb up to vgp, at mirrored places about the array centre
     foreach {pin x net} [list ta $rise_a vgn tb $rise_b vgp] {
-        lassign [top_label c1array $pin] x1 y1 x2 y2
+        lassign [label_box c1array $pin] x1 y1 x2 y2
         load integ_in
         set y [expr {($y1 + $y2) / 2.0}]
-        top_stack $x $y 3 4
-        top_wire metal4 1.0 $x [expr {$y - 0.3}] $x [expr {[dict get $track $net] + 0.3}]
-        top_stack $x [dict get $track $net] 2 4
+        stack $x $y 3 4
+        line metal4 1.0 $x [expr {$y - 0.3}] $x [expr {[dict get $track $net] + 0.3}]
+        stack $x [dict get $track $net] 2 4
     }
 
     # Mode pin down to the array
-    lassign [top_label c1array bessel] x1 y1 x2 y2
+    lassign [label_box c1array bessel] x1 y1 x2 y2
     load integ_in
     set x [expr {($x1 + $x2) / 2.0}]
-    top_via via2 $x [expr {$y2 - 0.5}]
-    top_wire metal3 0.4 $x [expr {$y2 - 0.7}] $x [expr {[dict get $track bessel] + 0.2}]
-    top_via via2 $x [dict get $track bessel]
+    via via2 $x [expr {$y2 - 0.5}]
+    line metal3 0.4 $x [expr {$y2 - 0.7}] $x [expr {[dict get $track bessel] + 0.2}]
+    via via2 $x [dict get $track bessel]
 
     # Phase-lead resistors: bp and bn along the bottom to their lower heads
     set head_top [expr {$yr + ([lindex $rz_metal_top 1] + [lindex $rz_metal_top 3]) / 2.0}]
     set head_bottom [expr {$yr + ([lindex $rz_metal_bottom 1] + [lindex $rz_metal_bottom 3]) / 2.0}]
     foreach {pin x} [list bp $xp bn $xn] {
-        lassign [top_label c1array $pin] x1 y1 x2 y2
+        lassign [label_box c1array $pin] x1 y1 x2 y2
         load integ_in
-        top_rect metal4 $c1_w $y1 [expr {$x + 0.5}] $y2
-        top_wire metal4 1.0 $x [expr {($y1 + $y2) / 2.0}] $x $head_bottom
-        top_stack $x $head_bottom 1 4
+        rect metal4 $c1_w $y1 [expr {$x + 0.5}] $y2
+        line metal4 1.0 $x [expr {($y1 + $y2) / 2.0}] $x $head_bottom
+        stack $x $head_bottom 1 4
     }
 
     # The upper heads up to outp and outn on metal4
     foreach {x net} [list $xp outp $xn outn] {
-        top_stack $x $head_top 1 4
-        top_wire metal4 1.0 $x [expr {$head_top - 0.5}] $x [expr {[dict get $track $net] + 0.3}]
-        top_stack $x [dict get $track $net] 2 4
+        stack $x $head_top 1 4
+        line metal4 1.0 $x [expr {$head_top - 0.5}] $x [expr {[dict get $track $net] + 0.3}]
+        stack $x [dict get $track $net] 2 4
     }
 
     # Ports on the channel tracks, and names on the virtual grounds
     foreach net {inp inn fbp fbn bessel} {
         set y [dict get $track $net]
-        top_port $net metal2 $left [expr {$y - 0.3}] [expr {$left + 1.0}] [expr {$y + 0.3}]
+        pin $net metal2 $left [expr {$y - 0.3}] [expr {$left + 1.0}] [expr {$y + 0.3}]
     }
     foreach net {outp outn oap oan cmo cmc vcm} {
         set y [dict get $track $net]
-        top_port $net metal2 [expr {$right - 1.0}] [expr {$y - 0.3}] $right [expr {$y + 0.3}]
+        pin $net metal2 [expr {$right - 1.0}] [expr {$y - 0.3}] $right [expr {$y + 0.3}]
     }
     foreach net {vgp vgn} {
         set y [dict get $track $net]
-        top_name $net metal2 1.0 [expr {$y - 0.3}] 2.0 [expr {$y + 0.3}]
+        name_net $net metal2 1.0 [expr {$y - 0.3}] 2.0 [expr {$y + 0.3}]
     }
     select clear
     return [list [expr {$right - $left}] $bank_top]
