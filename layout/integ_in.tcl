@@ -885,32 +885,6 @@ proc draw_opamp {} {
 
 # Series-parallel resistor bank
 
-# Metal3 lines of a placed switch as {x y0 y1}: trim line, drain link, source link
-proc sprb_lines {s trim_y} {
-    set info [dict get $s info]
-    set cx [dict get $s cx]
-    set cy [dict get $s cy]
-    set d [dict get $s strap]
-    set gate [expr {$cy + [dict get $info pad_bottom] - 0.45 + 0.165}]
-    return [list \
-        [list [expr {$cx + [dict get $s off_trim]}] [expr {$trim_y - 0.165}] $gate] \
-        [list [expr {$cx + [dict get $s off_drain]}] [expr {$cy - $d - 0.165}] 1e9] \
-        [list [expr {$cx + [dict get $s off_source]}] [expr {$cy + $d - 0.165}] 1e9]]
-}
-
-# True if no line of one set comes within pitch of a line of the other that it
-# overlaps in height, counting the metal3 spacing
-proc sprb_clear {mine others pitch} {
-    foreach a $mine {
-        lassign $a xa a0 a1
-        foreach b $others {
-            lassign $b xb b0 b1
-            if {abs($xa - $xb) < $pitch && $a0 < $b1 + 0.3 && $b0 < $a1 + 0.3} {return 0}
-        }
-    }
-    return 1
-}
-
 proc draw_sprb {} {
     # Switches: device, then finger width, length and fingers of each. The coarse
     # switches keep 12 fingers, the fewest that hold their drain and source areas to
@@ -974,12 +948,9 @@ proc draw_sprb {} {
     # the links of drain and source from their straps up to the channel. The links sit
     # over the first and the last stripe, so that neighbours in a row meet near their
     # shared node. The rings keep 0.6 um from the cell's sides so that the thick-oxide
-    # layer of two banks side by side stays 0.7 um apart, and the lines keep clear of
-    # the vss straps there.
-    set line_pitch 0.7
+    # layer of two banks side by side stays 0.7 um apart.
     set ring_gap 0.45
     set margin 0.6
-    set line_margin 1.5
     set index 0
     foreach s $slices {
         set info [dict get $s info]
@@ -1051,53 +1022,13 @@ proc draw_sprb {} {
     set width [expr {ceil(max([lindex $need 0] + 2 * $margin, [lindex $need 1] + 2 * $margin, \
         $array_w + 0.6) * 100.0) / 100.0}]
 
-    # Coarse row from the left edge, fine row from the right with the last branch
-    # outermost. Each switch moves inwards until its lines clear those placed.
-    set placed {}
-    foreach row {0 1} {
-        if {$row == 0} {
-            set order {}
-            for {set index 0} {$index < [llength $slices]} {incr index} {lappend order $index}
-            set step 0.05
-        } else {
-            set order {}
-            for {set index [expr {[llength $slices] - 1}]} {$index >= 0} {incr index -1} {lappend order $index}
-            set step -0.05
-        }
-        set prev {}
-        foreach index $order {
-            set s [lindex $slices $index]
-            if {[dict get $s row] != $row} continue
-            set info [dict get $s info]
-            set edge [dict get $info edge_x]
-            set offs [list [dict get $s off_drain] [dict get $s off_trim] [dict get $s off_source]]
-            if {$row == 0} {
-                set cx [expr {max($margin + $edge, $line_margin - [tcl::mathfunc::min {*}$offs])}]
-                if {[llength $prev]} {set cx [expr {max($cx, $prev + $edge)}]}
-            } else {
-                set cx [expr {min($width - $margin - $edge, $width - $line_margin - [tcl::mathfunc::max {*}$offs])}]
-                if {[llength $prev]} {set cx [expr {min($cx, $prev - $edge)}]}
-            }
-            set cx [on_grid $cx]
-            while {1} {
-                dict set s cx $cx
-                set mine [sprb_lines $s $trim_y([dict get $s trim])]
-                if {$cx - $edge < $margin || $cx + $edge > $width - $margin \
-                        || $cx + [tcl::mathfunc::min {*}$offs] < $line_margin \
-                        || $cx + [tcl::mathfunc::max {*}$offs] > $width - $line_margin} {
-                    error "sprb: the switches of row $row do not fit in $width um"
-                }
-                if {[sprb_clear $mine $placed $line_pitch]} break
-                set cx [on_grid [expr {$cx + $step}]]
-            }
-            lset slices $index $s
-            lappend placed {*}$mine
-            if {$row == 0} {
-                set prev [expr {$cx + $edge + $ring_gap}]
-            } else {
-                set prev [expr {$cx - $edge - $ring_gap}]
-            }
-        }
+    # Switch centres, left to right in each row, with their metal3 lines 0.7 um apart
+    set switch_x {c0 6.24 c1 17.8 c2 30.94 f0 21.405 f1 25.975 f2 29.24 f3 33.295 f4 38.93}
+    set index 0
+    foreach s $slices {
+        dict set s cx [dict get $switch_x [dict get $s name]]
+        lset slices $index $s
+        incr index
     }
 
     # Head geometry of the 0.69 um resistor: end heads 2.16 um long, shared heads 3.97 um
@@ -1148,35 +1079,20 @@ proc draw_sprb {} {
         lappend pins [list $net [lindex $colx $col] above]
     }
 
-    # Each tap comes down on the nearest link of its net
-    foreach {net col j dy} $taps {
-        set best {}
-        foreach pin $pins {
-            if {[lindex $pin 0] eq $net && [lindex $pin 2] eq "below"} {
-                set x [lindex $pin 1]
-                if {![llength $best] || abs($x - [lindex $colx $col]) < abs($best - [lindex $colx $col])} {
-                    set best $x
-                }
-            }
-        }
-        set tap_x($net) $best
-    }
-
-    # The y node at the top of the last branch comes down on metal3 at a free x
-    set want [expr {([lindex $colx 33] + [lindex $colx 34]) / 2.0}]
-    set y_top_x $want
-    for {set step 0} {$step < 200} {incr step} {
-        set x [expr {$want + (($step % 2) ? 1 : -1) * 0.05 * (($step + 1) / 2)}]
-        if {[sprb_clear [list [list $x 0 1e9]] $placed $line_pitch]} {set y_top_x $x; break}
-    }
+    # Each tap comes down on a link of its net: n1 and n2 on the sources of c0 and
+    # c1, x on the drain of f0. The y node at the top of the last branch comes down
+    # at a free x between the lines of f4.
+    array set tap_x {n1 10.98 n2 22.54 x 21.01}
+    set y_top_x 40.57
     lappend pins [list y $y_top_x above]
     lappend pins [list b 0 edge]
     lappend pins [list a $width edge]
 
-    # Assign tracks from the left, keeping a and b on different tracks so that two banks
-    # side by side do not join them
-    set spans {}
-    foreach net {b n1 n2 x y p0 p1 p2 p3 p4 a} {
+    # Channel tracks from the bottom, each net's track running over its pins. a and b
+    # take different tracks, so that two banks side by side do not join them.
+    array set track {b 0 y 0 n1 1 x 1 p4 1 p0 2 p1 2 p3 2 a 2 n2 3 p2 3}
+    set tracks 4
+    foreach net [array names track] {
         set lo 1e9
         set hi -1e9
         foreach pin $pins {
@@ -1185,23 +1101,9 @@ proc draw_sprb {} {
                 set hi [expr {max($hi, [lindex $pin 1])}]
             }
         }
-        lappend spans [list $net $lo $hi]
-    }
-    set spans [lsort -real -index 1 $spans]
-    set track_end {}
-    foreach span $spans {
-        lassign $span net lo hi
-        set t 0
-        while {$t < [llength $track_end] && ([lindex $track_end $t] + 0.9 > $lo \
-                || ($net eq "a" && [info exists track(b)] && $track(b) == $t))} {
-            incr t
-        }
-        if {$t == [llength $track_end]} {lappend track_end $hi} else {lset track_end $t $hi}
-        set track($net) $t
         set track_lo($net) $lo
         set track_hi($net) $hi
     }
-    set tracks [llength $track_end]
 
     # Channel: metal2 tracks from just above the fine row's straps and metal1 up over
     # the array's guard ring to its bottom heads. The array's ring stays 0.45 um from
