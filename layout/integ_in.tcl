@@ -1651,9 +1651,13 @@ proc draw_integ_in {} {
     }
     set bank_y [expr {$channel + $pitch * [llength $tracks] + 1.5}]
     set gap 2.6
+    # Banks in the order p n n p p n n p, so that both sides share one centroid.
+    # The n banks are mirrored, so that each riser in a gap faces its twin's and no
+    # virtual ground runs beside an output.
+    set mirrored {vgp}
     set banks {
-        inp1 inp vgn inn1 inn vgp inp2 inp vgn inn2 inn vgp
-        ownp outp vgn ownn outn vgp fbp fbp vgn fbn fbn vgp
+        inp1 inp vgn inn1 inn vgp inn2 inn vgp inp2 inp vgn
+        ownp outp vgn ownn outn vgp fbn fbn vgp fbp fbp vgn
     }
     set bank_top [expr {$bank_y + $bank_h}]
     set row_end [expr {8 * ($bank_w + $gap) + $gap}]
@@ -1668,12 +1672,16 @@ proc draw_integ_in {} {
     set k 0
     foreach {name a b} $banks {
         set x [expr {$gap + $k * ($bank_w + $gap)}]
-        place sprb bank_$name $x $bank_top v
+        if {$b in $mirrored} {
+            place sprb bank_$name [expr {$x + $bank_w}] $bank_top 180
+        } else {
+            place sprb bank_$name $x $bank_top v
+        }
         dict set bank_x $name $x
         incr k
     }
     set xp [expr {$c1_w + 4.0}]
-    set xn [expr {$c1_w + 10.5}]
+    set xn [expr {$c1_w + 11.5}]
     set yr 12.0
     place $rz_cell rzp $xp $yr
     place $rz_cell rzn $xn $yr
@@ -1698,10 +1706,17 @@ proc draw_integ_in {} {
         load integ_in
         set ya [expr {$bank_top - ($ay1 + $ay2) / 2.0}]
         set yb [expr {$bank_top - ($by1 + $by2) / 2.0}]
-        set xa [expr {$x + $bank_w + 0.85}]
-        set xb [expr {$x - 0.85}]
-        line metal2 0.3 [expr {$x + $ax1}] $ya [expr {$xa + 0.2}] $ya
-        line metal2 0.3 [expr {$xb - 0.2}] $yb [expr {$x + $bx2}] $yb
+        if {$b in $mirrored} {
+            set xa [expr {$x - 0.85}]
+            set xb [expr {$x + $bank_w + 0.85}]
+            line metal2 0.3 [expr {$xa - 0.2}] $ya [expr {$x + $bank_w - $ax1}] $ya
+            line metal2 0.3 [expr {$x + $bank_w - $bx2}] $yb [expr {$xb + 0.2}] $yb
+        } else {
+            set xa [expr {$x + $bank_w + 0.85}]
+            set xb [expr {$x - 0.85}]
+            line metal2 0.3 [expr {$x + $ax1}] $ya [expr {$xa + 0.2}] $ya
+            line metal2 0.3 [expr {$xb - 0.2}] $yb [expr {$x + $bx2}] $yb
+        }
         via via2 $xa $ya
         via via2 $xb $yb
         line metal3 0.5 $xa [dict get $track $a] $xa $ya
