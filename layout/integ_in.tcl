@@ -1399,8 +1399,10 @@ proc draw_c1array {} {
         mim_place $along dummy_right_$r $ring_right [lindex $ys $r] 1
     }
 
-    # Buses: top plates above the array on metal3 (tb under ta), bottom plates
-    # below it on metal4 (bn under bp)
+    # Buses: top plates above the array on metal3, bottom plates below it on
+    # metal4 (bn under bp). ta runs above tb over the left half and below it over
+    # the right half, so that each has one half outside and two spines crossing
+    # the other.
     set tb_y0 [expr {$y_high + $ring_dy + [dict get $across capm_hy] + $clear}]
     set tb_y1 [expr {$tb_y0 + $bus_w}]
     set ta_y0 [expr {$tb_y1 + 0.5}]
@@ -1410,7 +1412,8 @@ proc draw_c1array {} {
     set bp_y0 [expr {$bn_y1 + 0.5}]
     set bp_y1 [expr {$bp_y0 + $bus_w}]
 
-    # Join each column's bottom plates into one metal3 strip down to its bus
+    # Join each column's bottom plates into one metal3 strip down past both buses,
+    # so that each side's strips cross the other's bus equally
     set strip_top [expr {$y_high + $ring_dy + [dict get $across plate_hy]}]
     set hx [dict get $core plate_hx]
     for {set k 0} {$k < $cols} {incr k} {
@@ -1422,19 +1425,20 @@ proc draw_c1array {} {
             set low $bn_y0
             set high $bn_y1
         }
-        rect metal3 [expr {$x - $hx}] $low [expr {$x + $hx}] $strip_top
+        rect metal3 [expr {$x - $hx}] $bn_y0 [expr {$x + $hx}] $strip_top
         rect metal4 [expr {$x - $hx}] $low [expr {$x + $hx}] $high
         rect via3 [expr {$x - $hx + 0.3}] [expr {$low + 0.3}] [expr {$x + $hx - 0.3}] [expr {$high - 0.3}]
     }
 
-    # Tie the side rings to the outer columns, A on the left and B on the right, below the spines
+    # Tie the side rings down to the bottom-plate buses, the left one to bn and the
+    # right one to bp. Every spine then has a strip of the other side's plate beside
+    # it as often on one side as on the other.
     set ahx [dict get $along plate_hx]
-    foreach x [list $ring_left $ring_right] {
-        rect metal3 [expr {$x - $ahx}] [expr {$y_low - [dict get $along plate_hy]}] \
-            [expr {$x + $ahx}] [expr {$y_high + [dict get $along plate_hy]}]
+    foreach x [list $ring_left $ring_right] low [list $bn_y0 $bp_y0] high [list $bn_y1 $bp_y1] {
+        rect metal3 [expr {$x - $ahx}] $bn_y0 [expr {$x + $ahx}] [expr {$y_high + [dict get $along plate_hy]}]
+        rect metal4 [expr {$x - $ahx}] $low [expr {$x + $ahx}] $high
+        rect via3 [expr {$x - $ahx + 0.3}] [expr {$low + 0.3}] [expr {$x + $ahx - 0.3}] [expr {$high - 0.3}]
     }
-    rect metal3 [expr {$ring_left}] [expr {$y_low - 6.0}] [expr {[lindex $xs 0] - $hx + 0.5}] [expr {$y_low + 6.0}]
-    rect metal3 [expr {$x_right + $hx - 0.5}] [expr {$y_low - 6.0}] $ring_right [expr {$y_low + 6.0}]
 
     # Top plates of C1: a metal4 spine left of every column, up to its bus
     set top_x0 [dict get $core top_x0]
@@ -1447,7 +1451,7 @@ proc draw_c1array {} {
             set y [lindex $ys $r]
             rect metal4 $spine_x0 [expr {$y - $top_hy}] [expr {$x + $top_x0 + 0.5}] [expr {$y + $top_hy}]
         }
-        if {[lindex $pattern $k] eq "A"} {
+        if {([lindex $pattern $k] eq "A") == ($k < $cols / 2)} {
             set low $ta_y0
             set high $ta_y1
         } else {
@@ -1520,10 +1524,16 @@ proc draw_c1array {} {
         via via2 $x [expr {$sw_y + $d}]
         line metal3 0.5 $x [expr {$sw_y + $d}] $x $top
     }
-    set ta_x0 [expr {$rise_p - 0.5}]
-    set tb_x0 [expr {$rise_n - 0.5}]
-    pin ta metal3 $ta_x0 $ta_y0 $x_right $ta_y1
-    pin tb metal3 $tb_x0 $tb_y0 $x_right $tb_y1
+    # Swap ta and tb between the halves, tb over ta on metal4
+    set step [expr {[lindex $xs 3] + 5.8}]
+    pin ta metal3 [expr {$rise_p - 0.5}] $ta_y0 [expr {$step + 0.5}] $ta_y1
+    rect metal3 [expr {$step - 0.5}] $tb_y0 [expr {$step + 0.5}] $ta_y1
+    rect metal3 [expr {$step - 0.5}] $tb_y0 $x_right $tb_y1
+    rect metal3 [expr {$rise_n - 0.5}] $tb_y0 [expr {$step - 2.0}] $tb_y1
+    pin tb metal3 [expr {$step + 2.0}] $ta_y0 $x_right $ta_y1
+    rect metal4 [expr {$step - 3.0}] $tb_y0 [expr {$step + 3.0}] $ta_y1
+    rect via3 [expr {$step - 2.9}] [expr {$tb_y0 + 0.1}] [expr {$step - 2.1}] [expr {$tb_y1 - 0.1}]
+    rect via3 [expr {$step + 2.1}] [expr {$ta_y0 + 0.1}] [expr {$step + 2.9}] [expr {$ta_y1 - 0.1}]
 
     # Their sources onto the sub-array verticals through metal4
     set src_p [mos_stripe $switch $xp 7]
