@@ -146,28 +146,44 @@ fault) and the table bench with the extracted INT1 are the longest.
 ![integ_in layout](doc/plots/integ_in_layout.png)
 
 integ_in is drawn by `layout/integ_in.tcl`, one Magic script with the kit's
-device generators and explicit wires, and measures 387 × 263 µm
-(0.102 mm², against the plan's 0.035 mm²). The eight banks (43.9 × 105.4 µm
-each, with a dummy unit at both ends of every row and a dummy row above and
-below) sit in one row at the top, each p-side bank beside its n-side twin,
-with the trim bus and the supplies joined by abutment. Below them a channel
-of metal2 tracks carries the virtual grounds, the inputs and outputs. The
-C1 pair is an array of 8 × 4 unit MIMs in the column order A B B A B A A B
-with a ring of dummy units, its top plates on the virtual grounds. The
-op-amp is placed upside down beside it with its ports facing the channel,
-and the two phase-lead resistors sit between them. The op-amp has a
+device generators, one set of drawing helpers and explicit wires placed from
+fixed tables, and measures 387 × 270 µm (0.105 mm², against the plan's
+0.035 mm²). The eight banks (43.9 × 105.4 µm each, with a dummy unit at both
+ends of every row and a dummy row above and below) sit in one row at the top
+in the order p n n p p n n p, the n banks mirrored, with the trim bus and the
+supplies joined by abutment. Below them a channel of metal2 tracks carries
+the virtual grounds, the inputs, the outputs and `bessel`, with outn, vgp,
+vgn and outp on adjacent tracks in that order.
+
+The C1 array holds six rows of eight unit MIMs in the column order
+A B B A B A A B inside a ring of 2 µm dummy strips. The four middle rows are
+C1 (20.08 µm units), and the outer two rows are the Bessel sub-arrays
+(18.68 µm units), the p side's in the A columns and the n side's in the B
+columns, so that both capacitors and both sub-arrays share one centroid.
+Every top plate faces the virtual ground side. Both top-plate buses run above
+the array, swap places halfway along it and rise to the channel at mirrored
+places, and both bottom-plate buses run below it to the phase-lead resistors. The sub-arrays' top plates
+are joined on metal5. Their native switches (40/0.5 µm), hold switches
+(1/0.5 µm) and the mode inverter sit in a column left of the array. The
+op-amp is placed upside down beside the array with its ports facing the
+channel, and the two phase-lead resistors sit between them. The op-amp has a
 common-centroid input pair with dummies, interleaved loads and interleaved
 CMFB sense resistors, guard rings and taps.
 
+The sub-array's unit size is the entry `bessel` of the table `unit` at the
+top of the script. To change it, you set that entry and `w` of both csub
+instances in `spice/integ_in.spice` to the same value. Units from 18.31 to
+19.05 µm (±2%) have been drawn DRC clean and matched in LVS.
+
 signoff/integ_in.toml checks it: DRC clean in KLayout's and Magic's decks,
-LVS matched, 8.0 pF of extracted wiring capacitance, and its row met. Note
-that the extraction adds 646 and 637 fF of wiring capacitance between the
-top-plate and bottom-plate nets of each C1, beside the MIM devices' own, so
-the drawn C1 is 4.9% larger than the schematic's. Whether that is real
-coupling or a count of the plates' overlap that the MIM model already holds
-has not been checked. The
-filter's rows hold with it, and the code table, made with the drawn INT1,
-takes it in.
+LVS matched, 8.8 pF of extracted wiring capacitance, and its row met (0.40,
+0.22 and 0.64° at tt, slow and fast). The extraction adds 627 fF of wiring
+capacitance between the top-plate and bottom-plate nets of each C1, most of
+which is the plate overlap that the MIM model already holds (design review
+R14). Between the two sides, vgn carries 7 fF more to ground than vgp (107
+against 100 fF), each virtual ground has 16 fF to its own output and under
+2 fF to the other, and platen carries 10 fF more to ground than platep (198
+against 188 fF).
 
 ## Set-up
 

@@ -321,17 +321,16 @@ at a common mode of VDD/2. The output common mode is vcm.
 
 *integ_in as drawn by `layout/integ_in.tcl`, pictured by `make layout-png`.*
 
-The input integrator integ_in (one op-amp, its eight banks, the C1 pair and
-the two phase-lead resistors) is drawn, 387 × 263 µm (0.102 mm²). It is
-clean in KLayout's and Magic's DRC decks and matches its schematic in LVS
-(`signoff run signoff/integ_in.toml` in the CI run of d42d2d7). INT2 to INT4 and the bias cell are
-schematics, so the area of the whole filter is not known yet. The extraction
-in the CI run of commit 2be4d1d added 646 and 637 fF between each C1's plate
-nets beside the MIM devices' own, so the drawn C1 is about 4.9% larger than
-the schematic's (the layout has not changed since; the model bench's fitted
-C1 at tt is 13.69 pF, 4.5% above the 13.10 pF drawn, though that fit also
-takes in what the model leaves out); the code table is
-made with the drawn INT1 and takes it in.
+The input integrator integ_in (one op-amp, its eight banks, the C1 array with
+the Bessel sub-arrays and their switches, and the two phase-lead resistors)
+is drawn, 387 × 270 µm (0.105 mm²). It is clean in KLayout's and Magic's DRC
+decks and matches its schematic in LVS (`signoff run signoff/integ_in.toml`).
+INT2 to INT4 and the bias cell are schematics, so the area of the whole
+filter is not known yet. The extraction adds 627 fF between each C1's
+plate nets beside the MIM devices' own, most of which the MIM model already
+holds (design review R14), so the drawn C1 simulates about 4.8% larger than
+the schematic's. The code table was made with the previous drawing of INT1,
+whose C1 carried 4.9%, and has not been remade on this one.
 
 ## Model
 
