@@ -44,6 +44,7 @@ Xbank bank_a bank_b c2 c1 c0 f4 f3 f2 f1 f0 vdd vss sprb
 
 .control
 save outp outn bank_a
+set corner_response = "v(outp) - v(outn)"
 compose codes values 0 31 32 63 64 95 96 97 127
 let fc_all = codes*0
 let ohms_all = codes*0
@@ -53,9 +54,7 @@ while k < length(codes)
   let code = codes[k]
   .include program.inc
 
-  * Measure its corner and the bank's resistance
-  ac dec 100 1k 3meg
-  let response = v(outp) - v(outn)
+  * Measure its corner, and the bank's resistance at 1 kHz from the same sweep
   .include corner.inc
   let bank_ohms = real(v(bank_a)[0])
   set fc_value = "$&fc"

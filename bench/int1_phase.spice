@@ -28,8 +28,7 @@ Xload_n y1n vcm 0 vdd vdd 0 0 0 0 0 vdd vss sprb
 
 .control
 save y1p y1n
-ac dec 100 1k 10meg
-let response = v(y1p) - v(y1n)
+set corner_response = "v(y1p) - v(y1n)"
 .include corner.inc
 
 * INT1 inverts, so its phase is taken against -response

@@ -19,9 +19,8 @@ def include(name):
 
 
 def corner(name):
-    """Control lines that run the AC sweep and leave the -3 dB frequency of v(outp)-v(outn) in name."""
-    return f"""ac dec 100 1k 3meg
-let response = v(outp) - v(outn)
+    """Control lines that run the corner's sweep and leave the -3 dB frequency of v(outp)-v(outn) in name."""
+    return f"""set corner_response = "v(outp) - v(outn)"
 {include("corner.inc")}
 if fc le 0
   echo "corner: no -3 dB frequency found"

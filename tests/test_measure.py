@@ -54,75 +54,73 @@ Rl outp 0 {ohms}
 Vn outn 0 0"""
 
 
-# Corner of a first-order RC low-pass
-@pytest.mark.parametrize("resistor", [1e3, 2e3])
-def test_corner_of_rc(tmp_path, resistor):
-    capacitor = 795.775e-12
-    expected = 1 / (2 * math.pi * resistor * capacitor)
-    print(f"corner: R = {resistor:g} ohm, expecting {expected:.1f} Hz")
-    values, output = ngspice(tmp_path, f"""RC corner
-Vin a 0 dc 0 ac 1
-R1 a outp {resistor}
-C1 outp 0 {capacitor}
+def corner_deck(title, circuit, response, after=""):
+    """Deck that measures the corner of response with corner.inc, then runs after."""
+    setting = "" if response is None else f'set corner_response = "{response}"\n'
+    return f"""{title}
+{circuit}
 .control
-ac dec 100 1k 3meg
-let response = v(outp)
-{include("corner.inc")}
+{setting}{include("corner.inc")}
 print fc g0_db
+{after}
 .endc
 .end
-""")
+"""
+
+
+RC = """Vin a 0 dc 0 ac 1
+R1 a outp {resistor}
+C1 outp 0 795.775e-12"""
+
+
+# Corner of a first-order RC low-pass, and the sweep's point at 1 kHz
+@pytest.mark.parametrize("resistor", [1e3, 2e3, 3.3e3])
+def test_corner_of_rc(tmp_path, resistor):
+    # The fall is taken from the gain at 1 kHz, which already sits a little below the pole's
+    pole = 1 / (2 * math.pi * resistor * 795.775e-12)
+    fall = 10 ** 0.30103 * (1 + (1e3 / pole) ** 2)
+    expected = pole * math.sqrt(fall - 1)
+    print(f"corner: R = {resistor:g} ohm, expecting {expected:.1f} Hz")
+    after = "let at_1k = mag(v(outp)[0])\nprint at_1k"
+    values, output = ngspice(tmp_path, corner_deck("RC corner", RC.format(resistor=resistor), "v(outp)", after))
     assert not failed(output), output
-    assert values["fc"] == pytest.approx(expected, rel=3e-3)
+    assert values["fc"] == pytest.approx(expected, rel=5e-4)
+    assert values["g0_db"] == pytest.approx(0, abs=0.01)
+    assert values["at_1k"] == pytest.approx(1 / math.hypot(1, 1e3 / pole), rel=1e-6)
+
+
+# Corner of the Legendre and Butterworth ladders, both -3.0103 dB at f0
+@pytest.mark.parametrize("elements", [LEGENDRE, BUTTERWORTH], ids=["legendre", "butterworth"])
+@pytest.mark.parametrize("f0", [100e3, 464.2e3])
+def test_corner_of_ladders(tmp_path, elements, f0):
+    print(f"corner: ladder {elements} at {f0:g} Hz")
+    values, output = ngspice(tmp_path, corner_deck("ladder corner", ladder(elements, f0), "v(outp) - v(outn)"))
+    assert not failed(output), output
+    assert values["fc"] == pytest.approx(f0, rel=5e-4)
     assert values["g0_db"] == pytest.approx(0, abs=0.01)
 
 
 def test_corner_fails_without_a_fall(tmp_path):
-    values, output = ngspice(tmp_path, f"""flat response
-Vin a 0 dc 0 ac 1
+    flat = """Vin a 0 dc 0 ac 1
 R1 a outp 1k
-R2 outp 0 1k
-.control
-ac dec 100 1k 3meg
-let response = v(outp)
-{include("corner.inc")}
-print fc
-.endc
-.end
-""")
+R2 outp 0 1k"""
+    values, output = ngspice(tmp_path, corner_deck("flat response", flat, "v(outp)"))
     assert failed(output)
     assert values["fc"] == -1
 
 
-def test_corner_fails_without_its_input(tmp_path):
-    values, output = ngspice(tmp_path, f"""missing response
-Vin a 0 dc 0 ac 1
-R1 a outp 1k
-C1 outp 0 1n
-.control
-ac dec 100 1k 3meg
-{include("corner.inc")}
-print fc
-.endc
-.end
-""")
+@pytest.mark.parametrize("response", [None, "v(nonode)", "v(outp) -"], ids=["missing", "unknown", "garbled"])
+def test_corner_fails_without_a_response(tmp_path, response):
+    values, output = ngspice(tmp_path, corner_deck("bad response", RC.format(resistor=1e3), response))
     assert failed(output)
     assert values.get("fc", -1) == -1
 
 
-# Shape against the optimum-L magnitude
+# Shape against the optimum-L magnitude, on the corner's sweep
 def shape_deck(elements):
-    return f"""ladder shape
-{ladder(elements, 100e3)}
-.control
-ac dec 200 1k 1meg
-let response = v(outp) - v(outn)
-{include("corner.inc")}
-{include("shape.inc")}
-print fc shape_pass_db shape_stop_db
-.endc
-.end
-"""
+    after = f"""{include("shape.inc")}
+print shape_pass_db shape_stop_db"""
+    return corner_deck("ladder shape", ladder(elements, 100e3), "v(outp) - v(outn)", after)
 
 
 def ideal_shape_error(magnitude_db, frequencies, fc, low, high):
@@ -136,7 +134,7 @@ def test_shape_of_legendre_ladder(tmp_path):
     values, output = ngspice(tmp_path, shape_deck(LEGENDRE))
     assert not failed(output), output
     print(f"shape: Legendre ladder fc {values['fc']:.1f} Hz, pass {values['shape_pass_db']:.4f} dB")
-    assert values["fc"] == pytest.approx(100e3, rel=2e-3)
+    assert values["fc"] == pytest.approx(100e3, rel=5e-4)
     assert values["shape_pass_db"] < 0.01
     assert values["shape_stop_db"] < 0.05
 
@@ -145,8 +143,8 @@ def test_shape_of_butterworth_ladder(tmp_path):
     values, output = ngspice(tmp_path, shape_deck(BUTTERWORTH))
     assert not failed(output), output
 
-    # Butterworth magnitude on the same grid, against its own corner
-    frequencies = 10 ** np.arange(3, 6.0001, 1 / 200)
+    # Butterworth magnitude on the corner's grid, against its own corner
+    frequencies = 10 ** np.arange(3, 6.4772, 1 / 100)
     fc = values["fc"]
     butterworth_db = -10 * np.log10(1 + (frequencies / fc) ** 8)
     passband = ideal_shape_error(butterworth_db, frequencies, fc, 0.1, 0.9)
