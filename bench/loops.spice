@@ -4,6 +4,9 @@ Javrel op-amp loop gains in place
 
 .param vdd=1.8
 .options num_threads=1
+* Every operating point of the filter needs gmin stepping, so the plain Newton
+* attempt before it is skipped. KLU is the faster solver here.
+.options klu noopiter
 .include ../spice/javrel.spice
 
 * Supply, bias current and trim word

@@ -69,6 +69,10 @@ DECK = """Javrel {name} bench
 .include "{netlist}"
 .include "{root}/spice/javrel.spice"
 
+* Every operating point of the filter needs gmin stepping, so the plain Newton
+* attempt before it is skipped. KLU is the faster solver here.
+.options klu noopiter
+
 * Supply, bias current and trim word at mid code
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
