@@ -27,15 +27,35 @@ function: netlists layout
 	signoff sim signoff/javrel.toml function --corner tt --samples 0
 
 # Tests, every sign-off configuration, and the open items
+# The checks run at once, each into its own log, which is printed when it
+# ends; -k lets every check finish, and check fails if any of them did.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CHECKS := check-tests check-model-tb $(CONFIGS:signoff/%.toml=check-signoff-%)
+
+.PHONY: $(CHECKS)
+
 check: netlists layout
-	python3 -m pytest -q tests
-	$(MAKE) --no-print-directory model-tb
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@$(MAKE) --no-print-directory -k -j $(words $(CHECKS)) $(CHECKS) \
+	  || { echo "check: failed, see the logs above"; exit 1; }
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Run one check into build/check/NAME.log, print it, and keep its status
+RUN_CHECK = mkdir -p build/check; echo "check: $(1) started"; \
+	$(2) > build/check/$(1).log 2>&1; status=$$?; \
+	cat build/check/$(1).log; \
+	echo "check: $(1) ended with status $$status"; \
+	exit $$status
+
+check-tests:
+	@$(call RUN_CHECK,tests,python3 -m pytest -q tests)
+
+check-model-tb:
+	@$(call RUN_CHECK,model-tb,$(MAKE) --no-print-directory model-tb)
+
+# The faults rebuild a copy with make, which must not inherit this make's job server
+$(filter check-signoff-%,$(CHECKS)): check-signoff-%:
+	@$(call RUN_CHECK,signoff-$*,env -u MAKEFLAGS -u MAKELEVEL signoff run signoff/$*.toml)
 
 clean:
 	rm -rf build

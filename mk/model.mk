@@ -11,12 +11,25 @@ build/model/%.vvp: model/%.sv $(MODEL_SOURCES) model/javrel_step.svh
 	@mkdir -p build/model
 	iverilog -g2012 -I model -o $@ $(MODEL_SOURCES) $<
 
-# Run the testbench on every parameter file, failing on the first FAIL
+# Run the testbench on every parameter file at once, each into its own log,
+# print the logs in order, and fail if any run failed
 model-tb: build/model/javrel_tb.vvp
-	@for params in $(MODEL_PARAMS); do \
+	@mkdir -p build/model/tb
+	@pids=""; \
+	for params in $(MODEL_PARAMS); do \
+	  echo "model-tb $$params started"; \
+	  vvp -n build/model/javrel_tb.vvp +javrel_params=$$params > build/model/tb/$$(basename $$params).log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	failed=""; \
+	set -- $$pids; \
+	for params in $(MODEL_PARAMS); do \
+	  wait $$1 || failed="$$failed $$params"; \
+	  shift; \
 	  echo "model-tb $$params"; \
-	  vvp -n build/model/javrel_tb.vvp +javrel_params=$$params || exit 1; \
-	done
+	  cat build/model/tb/$$(basename $$params).log; \
+	done; \
+	if [ -n "$$failed" ]; then echo "model-tb: failed on$$failed"; exit 1; fi
 
 # Corner at every code and the trimmed response at tt, slow and fast, into doc/runs
 # Too long for CI; the records name the revision that made them.
