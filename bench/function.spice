@@ -4,6 +4,9 @@ Javrel function bench
 .param vdd=1.8
 .param a50=0.25 a2m=0.5
 .options num_threads=1
+* Solve with KLU, as the AC benches of the filter do. noopiter goes straight
+* to gmin stepping, which gives the same start as the plain Newton attempt here.
+.options klu noopiter
 .include ../spice/javrel.spice
 
 * Supply ramp and bias current

@@ -3,6 +3,9 @@ Javrel step bench
 
 .param vdd=1.8
 .options num_threads=1
+* Solve with KLU, as the AC benches of the filter do. noopiter goes straight
+* to gmin stepping, which gives the same start as the plain Newton attempt here.
+.options klu noopiter
 .include ../spice/javrel.spice
 
 Vdd vdd 0 {vdd}
