@@ -141,6 +141,26 @@ testbench (about 100 s a corner) and its pytest, against an aim of 30
 minutes. The loops bench (about 13 minutes a corner, repeated by the CMFB
 fault) and the table bench with the extracted INT1 are the longest.
 
+Most of a filter bench's time goes into operating points, not AC points.
+With the supply up, every operating point of the whole filter fails the
+plain Newton attempt and is found by gmin stepping, which starts again from
+zero. With the extracted INT1 and the sparse solver one operating point
+takes about 11 s, against about 13 ms for each AC point and about 40 s for
+reading the netlist and the kit's models. The filter's decks (codes, loops,
+loops_bessel, function, step and the trim decks of the command benches)
+therefore run with `klu noopiter`, which skips the failed Newton attempt and
+uses KLU. The codes bench at tt with the extracted INT1 of commit cf60615
+then takes 88 CPU seconds instead of 163, with the same figures. `.noise`
+keeps the sparse solver, because KLU breaks it. A corner is still taken from
+one sweep of 100 points a decade, because a coarse sweep followed by a fine
+one costs a second operating point, which is more than the points it saves.
+The Bessel margins come from their own bench, loops_bessel, which shares
+`bench/loop_gain.inc` with the loops bench, so the CMFB fault reruns only
+the Legendre loops. `make check` runs pytest, the model's testbench and both
+sign-off configurations at once. `doc/runs/b5c974a-speed.csv` holds every
+figure of the changed benches at tt on the schematic, on aa666c0 and on
+b5c974a, with their CPU seconds.
+
 ## The drawn core
 
 ![integ_in layout](doc/plots/integ_in_layout.png)
@@ -179,12 +199,12 @@ needs and does not contain. These commands build and check everything:
 | Command | What it does |
 |---|---|
 | `make` | netlists the leaf cells, draws the core and runs the function bench at the typical corner, printing its figures |
-| `make check` | runs pytest, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make check` | runs pytest, the model's testbench and `signoff run` on every configuration in `signoff/` at once, each into its own log in `build/check/`, prints the logs as they end and then `signoff/pending`, and fails if any of them failed |
 | `make layout` | draws integ_in and its subcells from `layout/integ_in.tcl` into `build/mag` and `build/gds` |
 | `make layout-png` | writes `doc/plots/integ_in_layout.png` from that GDS |
 | `make schematic-png` | writes `doc/plots/opamp_schematic.png`, `sprb_schematic.png` and `bias_schematic.png` with xschem, which needs `xvfb-run` for its display |
 | `make model` | compiles the real-number model's testbench, corner sweep and response harness with Icarus |
-| `make model-tb` | runs the model's self-checking testbench on each file in `model/params/` (part of `make check`) |
+| `make model-tb` | runs the model's self-checking testbench on each file in `model/params/` at once (part of `make check`) |
 | `make model-params` | remakes `model/params/{tt,slow,fast}.params` through the model bench (about 2.5 minutes a corner) |
 | `make model-records` | records the model's corner at every code and its trimmed response at each corner in `doc/runs/`, outside CI |
 | `make datasheet` | rewrites the datasheet's generated tables and plots from the runs recorded in `doc/runs/` |
