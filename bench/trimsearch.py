@@ -19,9 +19,8 @@ def include(name):
 
 
 def corner(name):
-    """Control lines that run the AC sweep and leave the -3 dB frequency of v(outp)-v(outn) in name."""
-    return f"""ac dec 100 1k 3meg
-let response = v(outp) - v(outn)
+    """Control lines that run the corner's sweep and leave the -3 dB frequency of v(outp)-v(outn) in name."""
+    return f"""set corner_response = "v(outp) - v(outn)"
 {include("corner.inc")}
 if fc le 0
   echo "corner: no -3 dB frequency found"
@@ -69,6 +68,10 @@ DECK = """Javrel {name} bench
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/javrel.spice"
+
+* Every operating point of the filter needs gmin stepping, so the plain Newton
+* attempt before it is skipped. KLU is the faster solver here.
+.options klu noopiter
 
 * Supply, bias current and trim word at mid code
 Vdd vdd 0 {{vdd}}
