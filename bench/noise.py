@@ -23,6 +23,7 @@ let noise_uv = inoise_total*1e6
 print noise_uv
 
 * The same in Bessel mode, trimmed with its own code, after another rebuild
+option klu
 {trimsearch.bessel_trim_lines(trimsearch.trim.load_table())}
 reset
 let code = bessel_code

@@ -5,13 +5,7 @@ SOURCE = """Vsp sp cmin dc 0 ac 0.5
 Vsn sn cmin dc 0 ac 0.5 180"""
 
 # One sweep in each mode, each trimmed with its own code, written to the run folder
-SWEEP = """ac dec 50 1k 10meg
-let response = v(outp) - v(outn)
-{corner}
-if fc le 0
-  echo "corner: no -3 dB frequency found"
-  quit 1
-end
+SWEEP = """{corner}
 {bessel}
 let magnitude_db = response_rel
 let delay_ns = gd_s*1e9
@@ -23,7 +17,7 @@ echo "response: wrote response_{mode}.txt"
 
 
 def sweep(mode):
-    return SWEEP.format(corner=trimsearch.include("corner.inc"), bessel=trimsearch.include("bessel.inc"), mode=mode)
+    return SWEEP.format(corner=trimsearch.corner("fc"), bessel=trimsearch.include("bessel.inc"), mode=mode)
 
 
 MEASURE = f"""set wr_singlescale

@@ -38,15 +38,9 @@ alter Vmode dc = $&trim_level
 let bessel_legendre_code_fc_khz = legendre_code_fc/1e3
 print bessel_legendre_code_fc_khz
 {trimsearch.bessel_trim_lines(trimsearch.trim.load_table())}
-* Bessel corner, shape and group delay with the Bessel code
-ac dec 40 1k 3meg
-let response = v(outp) - v(outn)
-{trimsearch.include("corner.inc")}
-if fc le 0
-  echo "corner: no -3 dB frequency found"
-  quit 1
-end
-let bessel_fc_khz = fc/1e3
+* Bessel corner, shape and group delay with the Bessel code, on the corner's sweep
+{trimsearch.corner("bessel_fc")}
+let bessel_fc_khz = bessel_fc/1e3
 {trimsearch.include("bessel.inc")}
 let bessel_shape_pass_db = bessel_pass_db
 let bessel_gd_var_pct = gd_var_pct

@@ -157,12 +157,11 @@ def test_shape_of_butterworth_ladder(tmp_path):
 
 
 # Bessel shape and group delay
-def bessel_deck(elements, sweep="ac dec 40 1k 3meg"):
+def bessel_deck(elements, response="v(outp) - v(outn)"):
     return f"""ladder Bessel shape
 {ladder(elements, 100e3)}
 .control
-{sweep}
-let response = v(outp) - v(outn)
+set corner_response = "{response}"
 {include("corner.inc")}
 {include("bessel.inc")}
 print fc bessel_pass_db gd0_ns gd_var_pct
@@ -190,7 +189,7 @@ def test_bessel_of_legendre_ladder(tmp_path):
     assert not failed(output), output
 
     # Optimum-L delay: 3.04/w0 at DC, 81% more at its corner
-    frequencies = 10 ** np.arange(3, 6.0001, 1 / 40)
+    frequencies = 10 ** np.arange(3, 6.0001, 1 / 100)
     fc = values["fc"]
     x = 2.11391767 * frequencies / fc
     bessel_db = 20 * np.log10(105) - 10 * np.log10((x**4 - 45 * x**2 + 105) ** 2 + (105 * x - 10 * x**3) ** 2)
@@ -206,8 +205,8 @@ def test_bessel_of_legendre_ladder(tmp_path):
 
 
 def test_bessel_without_points(tmp_path):
-    # A sweep that ends before the response falls 3 dB has no corner, so both figures stay -1
-    values, output = ngspice(tmp_path, bessel_deck(BESSEL, sweep="ac dec 40 1k 9k"))
+    # A response that never falls 3 dB (the source itself) has no corner, so both figures stay -1
+    values, output = ngspice(tmp_path, bessel_deck(BESSEL, response="v(in)"))
     print(f"bessel: no corner, pass {values['bessel_pass_db']}, variation {values['gd_var_pct']}")
     assert values["fc"] == -1
     assert values["bessel_pass_db"] == -1
