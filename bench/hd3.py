@@ -17,6 +17,9 @@ print hd3_dbc
 {trimsearch.bessel_trim_lines(trimsearch.trim.load_table())}
 tran 2n 60u 0 20n
 let signal = v(outp) - v(outn)
+let fundamental = 50e3
+let t_start = 40u
+let t_stop = 60u
 {trimsearch.include("harmonics.inc")}
 let bessel_hd3_dbc = hd3_dbc
 print bessel_hd3_dbc"""

@@ -94,13 +94,18 @@ mode while the filter runs steps the output.
 | Supply VDD | 1.62 to 1.98 V |
 | Temperature | −40 to 105 °C |
 | Bias reference | 10 µA into ibias |
-| Input common mode | VDD/2 in every bench; must stay above about 0.5 V at the slow corner |
+| Input common mode | VDD/2 in every bench; keep it at VDD/2 |
 | Source impedance | 1 kΩ per side in every bench |
 | Load | 2 pF per side |
 
-The input common-mode limit is a hand estimate of the headroom of the
-op-amps' input pairs at the slow corner, made when the design was planned.
-No bench here sweeps the input common mode, so treat it as a design figure.
+Keep the input common mode at VDD/2. The virtual grounds sit about halfway
+between the input common mode and vcm, and at the slow corner the op-amps'
+first stage leaves triode margin only up to an input common mode of about
+0.95 V: above it the open-loop gain falls (from about 55 dB at 0.81 V to
+28 dB at 1.1 V for INT1, by a DC sweep of the filter at slow), and the
+passband gain row fails near 1.08 V. No bench of this version sweeps the
+input common mode, and a wider range comes with a later op-amp.
+
 The 1 kΩ source costs 0.42 dB of gain against an ideal source, because it
 adds to the R/2 of the input banks: the DC gain is R/(R + 2 Rs) by the
 ladder's equations (tests/test_ladder.py checks it).
