@@ -102,7 +102,8 @@ Keep the input common mode at VDD/2. The virtual grounds sit about halfway
 between the input common mode and vcm, and at the slow corner the op-amps'
 first stage leaves triode margin only up to an input common mode of about
 0.95 V: above it the open-loop gain falls (from about 55 dB at 0.81 V to
-28 dB at 1.1 V for INT1, by a DC sweep of the filter at slow), and the
+28 dB at 1.1 V for INT1, from a DC sweep of the filter at slow made for the
+design review, whose log is not recorded here), and the
 passband gain row fails near 1.08 V. No bench of this version sweeps the
 input common mode, and a wider range comes with a later op-amp.
 
