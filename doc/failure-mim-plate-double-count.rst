@@ -88,11 +88,13 @@ the arrays and their routing add beyond their lone units. You will then
 see INT1 alone at 294.5 kHz at tt in place of 282.0 kHz, with an excess phase
 of 0.543 deg at 500 kHz (0.528 deg before).
 
-The code table, the model's parameters and the datasheet's extracted figures
-were made on Magic's netlist and must be remade on the corrected one. A lone
-18.68 µm unit of the Bessel sub-arrays, which are not drawn yet, holds
-31.397 fF between its plates, so about 251 fF will come off each sub-array
-once it is.
+The redrawn INT1 adds the two Bessel sub-arrays, eight 18.94 µm units a
+side. A lone unit of that size holds 32.248 fF between its plates, so
+257.987 fF comes off each sub-array (286.100 fF extracted between platen
+and its sub-array's top plate, 282.850 fF on the p side). In all,
+2153.6 fF is removed from that drawing (``make mim`` on commit 6bf1514).
+The code table (commit 715c762) and the model's parameter files (commit
+6bf1514) were remade on the corrected netlist.
 
 All figures come from `make mim`, `signoff run -j 2 signoff/integ_in.toml`
 (SIGNOFF PASS), `signoff sim signoff/integ_in.toml int1_phase --corner tt`
