@@ -251,8 +251,9 @@ needs and does not contain. These commands build and check everything:
 | `make model-params` | remakes `model/params/{tt,slow,fast}.params` through the model bench (about 2.5 minutes a corner) |
 | `make model-records` | records the model's corner at every code and its trimmed response at each corner in `doc/runs/`, outside CI |
 | `make datasheet` | rewrites the datasheet's generated tables and plots from the runs recorded in `doc/runs/` |
-| `make table` | remakes `javrel/code_table.csv` from the whole filter at tt, 27 °C and 1.8 V (about 8 minutes on 4 cores) |
-| `make crossings` | runs the block benches at the four corner crossings, outside CI |
+| `make table` | remakes `javrel/code_table.csv` from the whole filter at tt, 27 °C and 1.8 V (about 5 minutes on 4 cores) |
+| `make response` | records the trimmed magnitude and group delay of both modes at tt in `doc/runs/`, for the datasheet's plot |
+| `make crossings` | runs the block benches at the six corner crossings, outside CI |
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list
