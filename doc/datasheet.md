@@ -63,6 +63,49 @@ The schematics of the three leaf cells follow.
 
 *The three leaf cells, exported by xschem (`make schematic-png`).*
 
+## Bessel mode
+
+With bessel high the same banks and op-amps realise the fourth-order Bessel
+(maximally flat delay) ladder, C1 = 2.2404, L2 = 1.0815, C3 = 0.6725 and
+L4 = 0.2334 with equal terminations, whose leapfrog with the same R/2 input
+gives 105/B4(s). The capacitors change, and nothing else does.
+
+| Per side | C1 | C2 | C3 | C4 |
+|---|---|---|---|---|
+| Legendre | 13.10 pF | 16.41 pF | 12.37 pF | 9.07 pF |
+| Bessel | 18.93 pF | 9.14 pF | 5.68 pF | 1.97 pF |
+| Switched part | 5.83 pF added | 7.27 pF out | 6.69 pF out | 7.10 pF out |
+
+The Bessel set is 1.0085 × g × 8.376 pF, the Legendre set's scale times a
+factor fitted on transistors, with the extracted INT1, so that one code puts
+both modes' corners within 1% of each other at every corner (run
+f09b889-bessel-scale in doc/runs: −0.13, −0.46 and +0.46% at tt, slow and
+fast). C1 gains a sub-array of eight units that bessel switches in, and C2 to
+C4 are split into eight kept units and eight Legendre-only units that bessel
+switches out. Every switch is a 40/0.5 µm native NMOS between the virtual
+ground and the sub-array's top plate, where nothing swings, so its 44 to 74 Ω
+do not depend on the signal. A sub-array that is off has its top plate tied
+to its own bottom plate by a 1/0.5 µm native switch, so it holds no charge
+and loads nothing. No switch goes to vcm, because a native device with its
+gate at 0 V conducts while its terminals sit near 0 V during power-up. Each
+integrator makes the complement of bessel with its own inverter. The
+sub-arrays' bottom plates join the plate node, so each integrator keeps the
+one phase-lead resistor sized for its Legendre capacitor.
+
+![both modes](plots/modes.png)
+
+*Trimmed magnitude and group delay of both modes on transistors, with the
+extracted INT1, at tt, 27 °C and 1.8 V, each mode trimmed with its own code.
+Made by `doc/plots.py` from runs 715c762-response-legendre and
+715c762-response-bessel (`make response`).*
+
+The Bessel response keeps its group delay within a few percent up to the
+corner, where the Legendre delay rises by about 80%, and pays for it in
+rejection: a 500 kHz Bessel corner gives about 30 to 36 dB at 2 MHz, against
+the Legendre response's 50 to 65 dB. The specification's rows judge the
+Legendre response. The Bessel rows are the project's own and are listed under
+the results.
+
 ## Pins
 
 | Pin | Direction | Range | Description |
