@@ -4,7 +4,10 @@ Design review
 The plan was reviewed against the specification before design work began,
 and a second reading of the plan added three cases (S1 to S3). A review of
 the first cut on transistors added R6 to R12, and the work on the
-real-number model added M1 to M4. Each finding below is a
+real-number model added M1 to M4. The review of the corners, the drawn core
+and the model added R13 to R21, and the review of the second version's plan
+V1 to V5, whose results come from the CI run on a clean clone of commit
+6bf1514 (doc/runs/6bf1514-ci.csv). Each finding below is a
 failing case, with its severity, the fix that the design carries, and the
 bench or test that covers it. The results column gives the figures of one
 `.ci/run` on a clean clone of commit 2be4d1d, at the corners tt, slow and fast
@@ -209,6 +212,141 @@ corner, table error, HD3 and bank HD3); the rest were not compared.
        trim_fine[3] and trim_fine[4] branches.
      - Its [[fault]] fails trim_step_model: 11.08 to 11.15% at tt, slow
        and fast in the CI run on commit d42d2d7.
+
+   * - R13
+     - At the slow corner the op-amp loses its gain above an input common
+       mode of about 0.95 V, because the first-stage load's diode leaves
+       the input pair under 100 mV from triode. The datasheet gave the
+       limit on the wrong side.
+     - high
+     - Not fixed in this version. The op-amp's first stage and the
+       bias cell are redesigned with power-down. The datasheet now tells
+       you to keep the input common mode at VDD/2, and says that gain is
+       lost above about 0.95 V at the slow corner.
+     - Open. Listed in signoff/pending as input_range.
+   * - R14
+     - Magic's extraction counts the metal4 over every MIM as coupling to
+       its metal3 plate, so each drawn MIM carried its plate capacitance
+       twice (about 578 fF on each C1).
+     - high
+     - ``make mim`` extracts a lone kit unit of every drawn MIM size in the
+       build and removes one unit's figure per device from Magic's netlist;
+       integ_in is signed off on that netlist through signoff's
+       ``extracted`` key (doc/failure-mim-plate-double-count.rst). The
+       code table and the model's parameters were remade on it.
+     - tests/test_mim.py (lone unit keeps its device with nothing between
+       its plates; garbled and missing extractions fail). Every row of the CI run on commit 6bf1514 is met on the corrected netlist, which removes 2153.6 fF of Magic's extraction of the redrawn INT1. On the previous drawing INT1 alone moved from 282.0 to 294.5 kHz at tt.
+   * - R15
+     - Bias cascodes and the CMFB tail sit within 33 to 40 mV of triode at
+       the slow corner.
+     - medium
+     - Not fixed in this version; it comes with the op-amp's and the bias
+       cell's redesign.
+     - Open. Listed in signoff/pending as input_range.
+   * - R16
+     - The layout script placed and routed by search and repeated its
+       primitives four times.
+     - medium
+     - One set of drawing helpers (on_grid, rect, via, stack, pin, place)
+       serves the op-amp, the banks, the C1 array and the top. The bank's
+       switch-placement search, tap search and left-edge track assigner
+       are replaced by fixed coordinate and track tables. The generic row
+       drawer of the op-amp (opamp_mos_row) is still there, and the script
+       is 1,858 lines, so it is not yet short.
+     - make layout and signoff run signoff/integ_in.toml: DRC clean in KLayout's and Magic's decks, LVS matched, int1_excess_phase 0.42, 0.25 and 0.64 deg (SIGNOFF PASS in the CI run on 6bf1514).
+   * - R17
+     - The drawn core was three times the planned area, 0.014 mm² of it
+       full-size dummy MIM units.
+     - medium
+     - A ring of 2 µm dummy MIM strips replaces the full-size dummy units,
+       and the two Bessel sub-arrays take the rows that the dummies held.
+       The capacitors over the banks were not tried.
+     - Cell 387.1 x 270.2 µm, 0.105 mm², with 16 more MIM units than
+       before (0.102 mm² without them).
+   * - R18
+     - The p and n sides of INT1 differed by up to 25 fF.
+     - low
+     - Channel tracks in the order outn, vgp, vgn, outp; banks in the
+       order p n n p p n n p with the n banks mirrored; top-plate buses that
+       swap halfway along the array. The op-amp still has different nets at
+       mirrored positions, and the bottom-plate buses do not swap.
+     - Extraction of the drawn cell: vgn 107.2 fF to ground against vgp
+       100.1 fF, each virtual ground 16.2 and 15.6 fF to its own output and
+       0.6 and 1.3 fF to the other, platen 197.9 fF against platep
+       187.8 fF.
+   * - R19
+     - Some quoted figures had no recorded run, and two runs were
+       misnamed.
+     - low
+     - The CI run that the README quotes is recorded whole in doc/runs,
+       with the logs of its loops bench (the op-amps' A0, GBW, loop gain at
+       150 kHz and open-loop HD3) and of the op-amp noise bench. The
+       README names each figure's run.
+     - ``doc/runs/6bf1514-ci.csv`` (every figure of the run) and the logs
+       ``doc/runs/6bf1514-ci-loops-*.log``, ``-loops_bessel-*.log`` and
+       ``-opamp_noise-*.log``. The crossings were not run again for this version, so doc/corner-crossings.rst still holds the first version's figures, whose log is not recorded.
+   * - R20
+     - The native switches' own threshold shift at sf and fs (±58 mV) was
+       not run.
+     - low
+     - Two crossings with skewed transistors, sf_hot and fs_hot (1.98 V,
+       105 C, low R and C), join ``make crossings``.
+     - Not run yet: make crossings was not run on this version, so the skewed crossings have no figures. Listed in signoff/pending as crossings.
+   * - R21
+     - table_error at tt measures repeatability, not accuracy.
+     - low
+     - The row's description says so. The slow and fast figures are its
+       accuracy.
+     - Row table_error: 0.0001, 0.22 and 0.34% in the CI run on 6bf1514.
+   * - V1
+     - An off sub-array held at vcm hangs 6.7 to 7.4 pF behind each
+       phase-lead resistor and takes the CM margin of INT2 and INT4 to 35
+       to 38 deg at fast.
+     - high
+     - An off sub-array has its top plate tied to its own bottom plate by a
+       1/0.5 µm native switch, so it carries no signal and loads nothing
+       (spice/cint.spice, cell csub).
+     - Rows bessel_dm_loop_stability and bessel_cm_loop_stability (bench
+       loops_bessel, codes 0, 64 and 127, at least 45 deg) and the
+       Legendre loop rows: Bessel DM 67.2, 74.0 and 61.0 deg and CM 65.0, 68.1 and 60.2 deg; Legendre DM 64.8, 69.6 and 57.4 deg and CM 66.0, 67.6 and 62.8 deg (CI run on 6bf1514).
+   * - V2
+     - A native switch with its gate at 0 V conducts while its terminals
+       sit near 0 V, so a switch to vcm would hold the start-up low.
+     - high
+     - No switch goes to vcm. Each switch sits between a virtual ground and
+       a top plate, or between a top plate and its own plate node.
+     - Rows startup and bessel_startup (bench function, from the supply
+       ramp with the input at 0 V), filter_return_to_vcm and mode_change:
+       start-up 6.4, 9.4 and 5.4 us, Bessel start-up 6.5, 8.9 and 5.4 us, return to vcm 5.1, 5.6 and 4.5 us, mode change 4.1, 5.0 and 3.3 us (CI run on 6bf1514).
+   * - V3
+     - The power-down current can't be met while the reference current is
+       applied.
+     - medium
+     - Not built in this version: enable is a port with nothing behind it.
+     - Open. Listed in signoff/pending as power_down.
+   * - V4
+     - One trim code for both modes does not fit ±3%, and its scale rested
+       on the extraction error of R14.
+     - medium
+     - Each mode is trimmed from its own mid-code corner through the same
+       table. The Bessel set is scaled by 1.0085 on transistors with the
+       corrected extraction, so that one code lands both corners within
+       1% (doc/runs/f09b889-bessel-scale.csv).
+     - Rows bessel_trimmed_corner (485 to 515 kHz) and
+       bessel_corner_legendre_code (reported): 498.6 to 498.8, 496.7 to 496.9 and 500.9 to 501.4 kHz with the Bessel code, and 498.6 to 498.8, 496.7 to 496.9 and 502.7 to 503.3 kHz with the Legendre code (CI run on 6bf1514).
+   * - V5
+     - The added rows would nearly double CI.
+     - medium
+     - The Bessel trim, corner, shape and group delay ride in the trimmed
+       bench's runs, the Bessel gain and start-up in the function bench's,
+       the Bessel HD3 and noise in those benches' runs, and the Bessel loops
+       have a bench of their own that the CMFB fault does not rerun. The
+       filter benches use KLU and skip the plain Newton attempt that always
+       fails before gmin stepping, and make check runs its parts at once.
+       A coarse-then-fine corner sweep was tried and dropped, because each
+       sweep's operating point costs more than the AC points it saves
+       (doc/runs/b5c974a-speed.csv).
+     - CI on a clean clone of 6bf1514: 32 minutes, 242 CPU-minutes in the javrel rows, so the aim of 30 minutes is still missed (README, section CI time).
 
 The points that the review of the first cut found sound (HD3 at the slow
 corner not a tolerance artefact, ``reset`` restoring the deck's temperature,

@@ -66,123 +66,148 @@ of its own, listed under the results. It can't reach 40 dB of rejection at
 
 ## Results
 
-The extracted column comes from one `.ci/run` on a clean clone of commit
-2be4d1d, with an empty HOME, and the mismatch rows and the model rows from
-one `.ci/run` on a clean clone of commit d42d2d7 (recorded in
-`doc/runs/d42d2d7-ci.csv`), in which `signoff run signoff/javrel.toml` and
-`signoff run signoff/integ_in.toml` both ended in SIGNOFF PASS. Between the
-two commits the leaf schematics were redrawn as the same circuits, and the
-d42d2d7 run gave the same nominal figures as the datasheet's run on ff06e25
-except the rejection at slow (65.465 against 65.466 dB). Its mismatch
-samples are new draws, because the redrawn bank names its unit instances
-differently. In that run INT1 is the cell
-extracted from its layout by Magic (capacitance only); INT2 to INT4 and the
-bias cell are schematics with estimated wire loads, which is why signoff
-labels the rows "on the schematic". The schematic column comes from
-`signoff sim ... --schematic --samples 0` of the same benches on the same
-commit, with INT1 as its schematic (mismatch rows are not in it). Figures
+Every figure below comes from one `.ci/run` on a clean clone of commit
+6bf1514 with an empty HOME, recorded in `doc/runs/6bf1514-ci.csv` (signoff's
+values.csv of `signoff run signoff/javrel.toml`). In that run every row of
+both configurations was met and `signoff run signoff/integ_in.toml` ended in
+SIGNOFF PASS, but the javrel run ended in SIGNOFF FAIL on its two circuit
+faults, which could no longer run on the corrected extraction. They were
+moved to the schematic afterwards (see the faults below), and the circuits
+did not change. INT1 is the cell extracted from its layout by Magic
+(capacitance only), less the MIM plate coupling that Magic counts twice
+(`make mim`); INT2 to INT4 and the bias cell are schematics with estimated
+wire loads, which is why signoff labels the rows "on the schematic". Figures
 are at tt (1.8 V, 27 °C), slow (ss, 1.62 V, −40 °C, high R and C) and fast
-(ff, 1.98 V, 105 °C, low R and C), in that order.
+(ff, 1.98 V, 105 °C, low R and C), in that order, with `bessel` low unless a
+row says otherwise. The first version's figures, with the schematic INT1 as
+well, are in the datasheet's recorded runs of commit ff06e25.
 
-| Row | Limit | Schematic INT1 | Extracted INT1 |
-|---|---|---|---|
-| Passband gain at 50 kHz, from power-up | −1 to +0.5 dB | −0.48, −0.46, −0.53 dB | −0.48, −0.46, −0.53 dB |
-| Rejection of 2 MHz against 50 kHz | ≥ 40 dB | 57.9, 65.1, 50.0 dB | 58.3, 65.5, 50.4 dB |
-| Start-up from the supply ramp, input at 0 V until it ends | ≤ 20 µs | 6.5, 8.8, 5.4 µs | 6.5, 8.7, 5.4 µs |
-| DM loop phase margin, least of four op-amps and five codes | ≥ 45° | 65.5, 70.1, 58.1° | 65.5, 70.1, 58.1° |
-| CM loop phase margin, least of four op-amps and five codes | ≥ 45° | 67.7, 70.3, 62.9° | 66.9, 68.4, 62.9° |
-| Step settling to 1%, whole filter | ≤ 12 µs | 5.7, 6.9, 4.6 µs | 5.7, 7.0, 4.6 µs |
-| Trimmed −3 dB frequency, 27 °C, 1.62 to 1.98 V | 485 to 515 kHz | 499.4–499.7, 499.4–499.7, 500.5–500.7 kHz | 500.6–500.9, 501.5–501.9, 499.7–499.8 kHz |
-| Trimmed −3 dB frequency, 10 mismatch samples at tt | 485 to 515 kHz | not run | 500.2 to 502.0 kHz |
-| Trim reach below / above the mid-code corner | ≥ 18% | 27.6 / 63.2, 27.6 / 62.7, 27.7 / 63.7% | 27.6 / 63.1, 27.6 / 62.7, 27.7 / 63.7% |
-| Largest step across a coarse boundary | ≤ 2.5% | 0.54, 0.51, 0.57% | 0.59, 0.56, 0.62% |
-| The same, 10 mismatch samples at tt | ≤ 2.5% | not run | 0.45 to 0.70% |
-| Input-referred noise, 1 kHz to 500 kHz, slow, 105 °C | ≤ 100 µV (stretch 70) | 61.2 µV | 61.3 µV |
-| HD3, 1 Vppd at 50 kHz, trimmed | ≤ −55 dBc (stretch −65) | −96.1, −90.0, −97.7 dBc | −95.7, −90.1, −97.3 dBc |
-| Idle supply current, tt | ≤ 1.4 mA | 1.147 mA | 1.147 mA |
-| Model corner against the transistors, t = 0, 64, 127 | ≤ 2% | — | 0.12, 0.05, 0.32% |
-| Largest step over all 128 codes, model | ≤ 2.5% | — | 1.72, 1.73, 1.71% |
+| Row | Limit | Extracted INT1 |
+|---|---|---|
+| Passband gain at 50 kHz, from power-up | −1 to +0.5 dB | −0.48, −0.46, −0.53 dB |
+| Rejection of 2 MHz against 50 kHz | ≥ 40 dB | 57.9, 65.1, 50.0 dB |
+| Start-up from the supply ramp, input at 0 V until it ends | ≤ 20 µs | 6.4, 9.4, 5.4 µs |
+| DM loop phase margin, least of four op-amps and five codes | ≥ 45° | 64.8, 69.6, 57.4° |
+| CM loop phase margin, least of four op-amps and five codes | ≥ 45° | 66.0, 67.6, 62.8° |
+| Step settling to 1%, whole filter | ≤ 12 µs | 5.7, 6.9, 4.6 µs |
+| Trimmed −3 dB frequency, 27 °C, 1.62 to 1.98 V | 485 to 515 kHz | 499.1–499.5, 498.8–499.3, 500.5–500.7 kHz |
+| Trimmed −3 dB frequency, 10 mismatch samples at tt | 485 to 515 kHz | 498.3 to 500.8 kHz |
+| Trim reach below / above the mid-code corner | ≥ 18% | 27.6 / 63.0, 27.6 / 62.6, 27.7 / 63.6% |
+| Largest step across a coarse boundary | ≤ 2.5% | 0.57, 0.54, 0.59% |
+| The same, 10 mismatch samples at tt | ≤ 2.5% | 0.51 to 0.64% |
+| Input-referred noise, 1 kHz to 500 kHz, slow, 105 °C | ≤ 100 µV (stretch 70) | 61.6 µV |
+| HD3, 1 Vppd at 50 kHz, trimmed | ≤ −55 dBc (stretch −65) | −95.9, −90.4, −91.6 dBc |
+| Idle supply current, tt | ≤ 1.4 mA | 1.147 mA |
+| Model corner against the transistors, t = 0, 64, 127 | ≤ 2% | 0.13, 0.03, 0.34% |
+| Largest step over all 128 codes, model | ≤ 2.5% | 1.72, 1.72, 1.71% |
 
 The two model rows are judged by the model bench (`bench/model.py`), which
 simulates the bank at every code, each op-amp in its own integrator and the
 whole filter at t = 0, 64 and 127, writes the model's parameter file, and
-runs `model/javrel.sv` in Icarus over all 128 codes. The figures above are the
-d42d2d7 run's, and `signoff sim signoff/javrel.toml model` on commit 9985382
-(`doc/runs/9985382-model.csv`) gave the same. The model bench's planted
-fault, two binary branches of the bank swapped
-(`tests/faults/swapped_branch.patch`), raises the largest step to 11.08 to
-11.15% and fails trim_step_model in the d42d2d7 run.
+runs `model/javrel.sv` in Icarus over all 128 codes. The model has the
+Legendre response only.
 
-The project's own rows ran in the same runs:
+The project's own rows ran in the same run:
 
-| Row | Limit | Schematic INT1 | Extracted INT1 |
-|---|---|---|---|
-| Bank HD3 alone, ±0.25 V, t = 96, 100, 16, 31 | ≤ −70 dBc | (no INT1) | −113.7, −110.6, −117.3 dBc |
-| Op-amp return to vcm from inputs and outputs at 0 V | ≤ 10 µs | (no INT1) | 5.2, 5.7, 4.6 µs |
-| Whole filter return to vcm from every output at 0 V | ≤ 20 µs | 5.2, 5.8, 5.0 µs | 5.1, 5.6, 4.9 µs |
-| vcm settling after the supply ramp | ≤ 2 µs | (no INT1) | 0.59, 0.71, 0.47 µs |
-| Coarse-boundary step against the bank's own step | ≤ 0.5 points | 0.39, 0.37, 0.40 | 0.40, 0.39, 0.42 |
-| Passband shape against optimum-L, 0.1 to 0.9 fc, at −40, 27 and 105 °C and every supply | ≤ 0.3 dB | 0.06, 0.18, 0.21 dB | 0.13, 0.25, 0.16 dB |
-| Stopband shape, 1.5 to 4 fc (stretch) | ≤ 0.3 dB | 0.34, 0.65, 0.40 dB | 0.26, 0.65, 0.48 dB, unmet at slow and fast |
-| Code table error, every fourth code and both sides of each boundary, 27 °C, 1.8 V | ≤ 0.4% | 0.04, 0.19, 0.35% | 0.0001, 0.22, 0.30% |
-| INT1 excess phase at 500 kHz, mid code (signoff/integ_in.toml) | ≤ 1° | 0.10, 0.13, 0.35° | 0.53, 0.36, 0.75° |
-| Trimmed corner, 10 mismatch samples at slow and at fast, 27 °C | 485 to 515 kHz | not run | 496.6 to 502.0 kHz |
-| Coarse-boundary step, 10 mismatch samples at slow and at fast | ≤ 2.5% | not run | 0.43 to 0.74% |
-| DC output offset, 10 samples at tt | ±10 mV | not run | −5.0 to +3.4 mV |
-| DC output common mode against vcm, 10 samples at tt | ±30 mV | not run | −7.0 to +10.6 mV |
+| Row | Limit | Extracted INT1 |
+|---|---|---|
+| Bank HD3 alone, ±0.25 V, t = 96, 100, 16, 31 | ≤ −70 dBc | −113.7, −110.6, −117.3 dBc |
+| Op-amp return to vcm from inputs and outputs at 0 V | ≤ 10 µs | 5.2, 5.7, 4.6 µs |
+| Whole filter return to vcm from every output at 0 V | ≤ 20 µs | 5.1, 5.6, 4.5 µs |
+| vcm settling after the supply ramp | ≤ 2 µs | 0.59, 0.71, 0.47 µs |
+| Coarse-boundary step against the bank's own step | ≤ 0.5 points | 0.41, 0.39, 0.43 |
+| Passband shape against optimum-L, 0.1 to 0.9 fc, at −40, 27 and 105 °C and every supply | ≤ 0.3 dB | 0.06, 0.19, 0.21 dB |
+| Stopband shape, 1.5 to 4 fc (stretch) | ≤ 0.3 dB | 0.33, 0.67, 0.41 dB, unmet at every corner |
+| Code table error, every fourth code and both sides of each boundary, 27 °C, 1.8 V (at tt this is repeatability, because the table is made there by the same deck) | ≤ 0.4% | 0.0001, 0.22, 0.34% |
+| Trimmed corner, 10 mismatch samples at slow and at fast, 27 °C | 485 to 515 kHz | 498.0 to 500.6 kHz |
+| Coarse-boundary step, 10 mismatch samples at slow and at fast | ≤ 2.5% | 0.47 to 0.67% |
+| DC output offset, 10 samples at tt | ±10 mV | −5.4 to +4.1 mV |
+| DC output common mode against vcm, 10 samples at tt | ±30 mV | −7.0 to +6.1 mV |
+| Op-amp input noise at 20 kHz, alone (stretch, a design target) | ≤ 12 nV/√Hz | 14.3, 12.2, 16.7 nV/√Hz, unmet |
 
-The drift and spread are reported, not bound. Trimmed at 27 °C and 1.8 V,
-the corner moves by +2.2% at −40 °C and −3.5% at 105 °C at every corner and
-supply (extracted: +2.20 to +2.27% and −3.45 to −3.54%, so 510.6 to 513.2 kHz
-and 482.3 to 484.1 kHz). At 105 °C that is just outside ±3%, which the
-stretch rows trimmed_corner_over_temperature and trimmed_drift print as
-unmet. The untrimmed mid-code corner at 27 °C and 1.8 V is 461.3 kHz at tt,
-366.4 kHz at slow (−20.6%) and 601.4 kHz at fast (+30.4%), and the trim
-picks codes 71, 103 and 25. Over the mismatch samples of the 2be4d1d run it
-is 460.3 to 462.9 kHz at tt, 365.6 to 367.6 kHz at slow and 600.0 to
-603.3 kHz at fast (codes 70 to 71, 102 to 103 and 24 to 26); the d42d2d7 run
-gives 460.5 to 462.5 kHz at tt. The mid-code corner sits 7.7%
-below 500 kHz at tt, where the plan aimed at 475 kHz, because the
-compensation took out the excess phase that had raised it; the trim still
-reaches 27.6% down and 62.7% up.
+The Bessel rows, with `bessel` high, ran in the same run. Each mode is
+trimmed with its own code, from its own mid-code corner.
 
-The planted faults are caught in the same runs: the CMFB sense wired to the
-wrong side fails cm_loop_stability, the swapped bank branches fail
-trim_step_model, and the dropped via between the C1 pair's
-top plates and the virtual ground fails LVS of integ_in.
+| Row | Limit | Extracted INT1 |
+|---|---|---|
+| Bessel trimmed −3 dB frequency, 27 °C, 1.62 to 1.98 V | 485 to 515 kHz | 498.6–498.8, 496.7–496.9, 500.9–501.4 kHz |
+| Bessel −3 dB frequency with the Legendre code (reported) | 485 to 515 kHz | 498.6–498.8, 496.7–496.9, 502.7–503.3 kHz |
+| Bessel passband shape against 105/B4(s), 0.1 to 0.9 fc, −40 to 105 °C | ≤ 0.3 dB | 0.019, 0.029, 0.007 dB |
+| Bessel group-delay variation, 1 kHz to fc, −40 to 105 °C | ≤ 5% | 3.0, 3.9, 2.1% |
+| Bessel passband gain at 50 kHz, from power-up | −1 to +0.5 dB | −0.51, −0.50, −0.55 dB |
+| Bessel rejection of 2 MHz, mid code (reported) | 40 dB, not reachable | 37.0, 44.0, 29.4 dB |
+| Bessel start-up from the supply ramp | ≤ 20 µs | 6.5, 8.9, 5.4 µs |
+| Bessel HD3, 1 Vppd at 50 kHz, trimmed | ≤ −55 dBc (stretch −65) | −96.1, −90.6, −85.9 dBc |
+| Bessel input-referred noise, slow, 105 °C | ≤ 100 µV (stretch 70) | 62.6 µV |
+| Bessel DM loop margin, least of four op-amps, codes 0, 64, 127 | ≥ 45° | 67.2, 74.0, 61.0° |
+| Bessel CM loop margin, the same | ≥ 45° | 65.0, 68.1, 60.2° |
+| Mode change while running, 0.5 V DC in, slower direction to 1% | ≤ 20 µs | 4.1, 5.0, 3.3 µs |
+
+The Bessel rejection is taken at mid code, untrimmed, so it follows each
+corner's own mid-code frequency (467, 367 and 607 kHz at the corner's
+temperature). A Bessel response with a 500 kHz corner gives about 34 dB.
 
 The open-loop HD3 of each op-amp, taken from its input error while the
-filter passes 1 Vppd at 50 kHz, is −57.0 to −57.6, −54.7 to −56.8 and −55.7
-to −56.3 dBc, and the loop gain at 150 kHz at mid code is at least 39.5,
-39.0 and 39.5 dB (INT1), so the filter's HD3 sits near −90 dBc. The DM
-margin at fast, 58.1° for INT4 at codes 64 to 96, is under the plan's 60°
-target and above the 45° row.
+filter passes 1 Vppd at 50 kHz at mid code, is −56.8 to −57.6, −54.7 to
+−56.7 and −55.6 to −56.4 dBc, and INT1's loop gain at 150 kHz is at least
+40.3, 39.7 and 40.3 dB over the five codes, so the filter's HD3 sits near
+−90 dBc (logs `doc/runs/6bf1514-ci-loops-{tt,slow,fast}.log`). The DM margin
+at fast, 57.4° for INT4, is under the plan's 60° target and above the 45°
+row. The op-amp's input noise alone is in `doc/runs/6bf1514-ci-opamp_noise-*.log`.
 
-CI (`.ci/run`, which calls `make check`) took 2495 s on 8 cores on 2be4d1d,
-and 3136 s on d42d2d7 with the model bench, its fault, the model's
-testbench (about 100 s a corner) and its pytest, against an aim of 30
-minutes. The loops bench (about 13 minutes a corner, repeated by the CMFB
-fault) and the table bench with the extracted INT1 are the longest.
+The faults are planted in copies. The dropped via between the C1 pair's top
+plates and the virtual ground fails LVS of integ_in, caught in the 6bf1514
+run. The two circuit faults patch a leaf schematic that the drawn INT1 holds
+too, and the corrected extraction must match its schematic, so in a copy
+with the patch no run with the extracted INT1 can start. Each circuit fault
+therefore runs its bench at tt with every cell as its schematic: the CMFB
+sense wired to the wrong side leaves the CM loop with no margin to measure
+(cm_loop_stability not measured), and the swapped bank branches raise the
+model's largest step to 11.08% (trim_step_model missed). Both were run by
+hand with `signoff sim` on patched copies of commit 6bf1514 and then through
+`signoff run signoff/javrel.toml --only faults` on commit 5f5b481, which caught
+both in 185 s.
 
-Most of a filter bench's time goes into operating points, not AC points.
-With the supply up, every operating point of the whole filter fails the
-plain Newton attempt and is found by gmin stepping, which starts again from
-zero. With the extracted INT1 and the sparse solver one operating point
-takes about 11 s, against about 13 ms for each AC point and about 40 s for
-reading the netlist and the kit's models. The filter's decks (codes, loops,
-loops_bessel, function, step and the trim decks of the command benches)
-therefore run with `klu noopiter`, which skips the failed Newton attempt and
-uses KLU. The codes bench at tt with the extracted INT1 of commit cf60615
-then takes 88 CPU seconds instead of 163, with the same figures. `.noise`
-keeps the sparse solver, because KLU breaks it. A corner is still taken from
-one sweep of 100 points a decade, because a coarse sweep followed by a fine
-one costs a second operating point, which is more than the points it saves.
-The Bessel margins come from their own bench, loops_bessel, which shares
-`bench/loop_gain.inc` with the loops bench, so the CMFB fault reruns only
-the Legendre loops. `make check` runs pytest, the model's testbench and both
-sign-off configurations at once. `doc/runs/b5c974a-speed.csv` holds every
-figure of the changed benches at tt on the schematic, on aa666c0 and on
-b5c974a, with their CPU seconds.
+## CI time
+
+CI took @@CITIME@@. The 6bf1514 run took 32 minutes to its end at the faults
+check, 31.5 of them in the javrel configuration's rows, which used about 242
+CPU-minutes. So CI does not yet meet the specification's aim of 30 minutes.
+By bench, from the run folders' times (runs, CPU-minutes, longest run):
+
+| Bench | Runs | CPU-minutes | Longest run |
+|---|---|---|---|
+| trimmed (both modes) | 67 | 70.1 | 1.5 min |
+| codes | 33 | 51.3 | 1.9 min |
+| function (both modes) | 3 | 28.8 | 9.6 min |
+| loops | 3 | 26.1 | 9.3 min |
+| table | 3 | 15.7 | 5.5 min |
+| hd3 (both modes) | 3 | 15.2 | 5.3 min |
+| model | 3 | 7.2 | 2.5 min |
+| loops_bessel | 3 | 7.0 | 2.5 min |
+| mode_change | 3 | 5.7 | 2.0 min |
+| step, filter_start, offset, noise, bank_hd3 and the rest | 33 | 14.9 | 1.9 min |
+
+Most of a filter bench's time goes into reading the netlist and into
+operating points. With the supply up, every operating point of the whole
+filter fails the plain Newton attempt and is found by gmin stepping, which
+starts again from zero. With the extracted INT1 and the sparse solver one
+operating point takes about 11 s, against about 13 ms for each AC point and
+about 40 s for reading the netlist and the kit's models. The filter's decks
+(codes, loops, loops_bessel, function, step and the trim decks of the
+command benches) therefore run with `klu noopiter`, which skips the failed
+Newton attempt and uses KLU. The codes bench at tt with the extracted INT1
+of commit cf60615 then takes 88 CPU seconds instead of 163, with the same
+figures. `.noise` keeps the sparse solver, because KLU breaks it. A corner
+is still taken from one sweep of 100 points a decade, because a coarse sweep
+followed by a fine one costs a second operating point, which is more than
+the points it saves. The Bessel figures ride in the trimmed, function, hd3
+and noise benches' own runs, and the Bessel margins come from their own
+bench, loops_bessel, which shares `bench/loop_gain.inc` with the loops
+bench. `make check` runs pytest, the model's testbench and both sign-off
+configurations at once. `doc/runs/b5c974a-speed.csv` holds every figure of
+the changed benches at tt on the schematic, on aa666c0 and on b5c974a, with
+their CPU seconds.
 
 ## The drawn core
 
