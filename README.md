@@ -71,9 +71,11 @@ Every figure below comes from one `.ci/run` on a clean clone of commit
 values.csv of `signoff run signoff/javrel.toml`). In that run every row of
 both configurations was met and `signoff run signoff/integ_in.toml` ended in
 SIGNOFF PASS, but the javrel run ended in SIGNOFF FAIL on its two circuit
-faults, which could no longer run on the corrected extraction. They were
-moved to the schematic afterwards (see the faults below), and the circuits
-did not change. INT1 is the cell extracted from its layout by Magic
+faults, which could no longer run on the corrected extraction
+(doc/failure-fault-on-extracted-cell.rst). They were moved to the schematic
+afterwards, and the circuits did not change. The final `.ci/run`, on a
+clean clone of commit 3bba799, gave every figure of the 6bf1514 run again to
+the last digit, and both configurations ended in SIGNOFF PASS. INT1 is the cell extracted from its layout by Magic
 (capacitance only), less the MIM plate coupling that Magic counts twice
 (`make mim`); INT2 to INT4 and the bias cell are schematics with estimated
 wire loads, which is why signoff labels the rows "on the schematic". Figures
@@ -170,23 +172,30 @@ both in 185 s.
 
 ## CI time
 
-CI took @@CITIME@@. The 6bf1514 run took 32 minutes to its end at the faults
-check, 31.5 of them in the javrel configuration's rows, which used about 242
-CPU-minutes. So CI does not yet meet the specification's aim of 30 minutes.
-By bench, from the run folders' times (runs, CPU-minutes, longest run):
+`.ci/run` on a clean clone of commit 3bba799 with an empty HOME passed
+in 1818 s (30.3 minutes) on 8 cores, just over the specification's aim of
+30 minutes. `make check` took 1817 s of it, of which the javrel
+configuration's rows took 1569 s and its faults 230 s, and both
+configurations ended in SIGNOFF PASS. Every figure of that run equals the
+6bf1514 run's. By bench, from the run folders' times:
 
 | Bench | Runs | CPU-minutes | Longest run |
 |---|---|---|---|
-| trimmed (both modes) | 67 | 70.1 | 1.5 min |
-| codes | 33 | 51.3 | 1.9 min |
-| function (both modes) | 3 | 28.8 | 9.6 min |
-| loops | 3 | 26.1 | 9.3 min |
-| table | 3 | 15.7 | 5.5 min |
-| hd3 (both modes) | 3 | 15.2 | 5.3 min |
-| model | 3 | 7.2 | 2.5 min |
-| loops_bessel | 3 | 7.0 | 2.5 min |
-| mode_change | 3 | 5.7 | 2.0 min |
-| step, filter_start, offset, noise, bank_hd3 and the rest | 33 | 14.9 | 1.9 min |
+| trimmed (both modes) | 67 | 59.5 | 1.2 min |
+| codes | 33 | 45.4 | 1.6 min |
+| function (both modes) | 3 | 21.1 | 7.2 min |
+| loops | 3 | 18.8 | 6.7 min |
+| table | 3 | 14.9 | 5.0 min |
+| hd3 (both modes) | 3 | 12.2 | 4.4 min |
+| model | 3 | 6.2 | 2.1 min |
+| loops_bessel | 3 | 6.2 | 2.2 min |
+| mode_change | 3 | 5.4 | 1.9 min |
+| step, filter_start, offset, noise, bank_hd3 and the rest | 35 | 12.2 | 1.6 min |
+| all rows | 156 | 202.0 | |
+
+The two circuit faults add 230 s at the end, each with a clean and a faulted
+run of its bench at tt. The 6bf1514 run, on a busier machine, spent 1890 s
+and 242 CPU-minutes in the same rows.
 
 Most of a filter bench's time goes into reading the netlist and into
 operating points. With the supply up, every operating point of the whole
