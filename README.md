@@ -190,8 +190,8 @@ configurations ended in SIGNOFF PASS. Every figure of that run equals the
 | model | 3 | 6.2 | 2.1 min |
 | loops_bessel | 3 | 6.2 | 2.2 min |
 | mode_change | 3 | 5.4 | 1.9 min |
-| step, filter_start, offset, noise, bank_hd3 and the rest | 35 | 12.2 | 1.6 min |
-| all rows | 156 | 202.0 | |
+| step, filter_start, offset, noise, bank_hd3 and the rest | 29 | 12.2 | 1.6 min |
+| all rows | 150 | 202.0 | |
 
 The two circuit faults add 230 s at the end, each with a clean and a faulted
 run of its bench at tt. The 6bf1514 run, on a busier machine, spent 1890 s
