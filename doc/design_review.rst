@@ -280,18 +280,18 @@ corner, table error, HD3 and bank HD3); the rest were not compared.
      - low
      - The CI run that the README quotes is recorded whole in doc/runs,
        with the logs of its loops bench (the op-amps' A0, GBW, loop gain at
-       150 kHz and open-loop HD3) and of the op-amp noise bench. The
-       README names each figure's run.
+       150 kHz and open-loop HD3), of the op-amp noise bench and of
+       ``make crossings``. The README names each figure's run.
      - ``doc/runs/6bf1514-ci.csv`` (every figure of the run) and the logs
        ``doc/runs/6bf1514-ci-loops-*.log``, ``-loops_bessel-*.log`` and
-       ``-opamp_noise-*.log``. The crossings were not run again for this version, so doc/corner-crossings.rst still holds the first version's figures, whose log is not recorded.
+       ``-opamp_noise-*.log``; the crossings in ``doc/runs/7f6d097-crossings.log`` and ``.csv``.
    * - R20
      - The native switches' own threshold shift at sf and fs (±58 mV) was
        not run.
      - low
      - Two crossings with skewed transistors, sf_hot and fs_hot (1.98 V,
        105 C, low R and C), join ``make crossings``.
-     - Not run yet: make crossings was not run on this version, so the skewed crossings have no figures. Listed in signoff/pending as crossings.
+     - ``make crossings`` on commit 7f6d097 (doc/corner-crossings.rst): the mid-code corners at sf_hot and fs_hot are 615.0559 and 615.0563 kHz, both trimmed with code 18, and every block bench meets its row there.
    * - R21
      - table_error at tt measures repeatability, not accuracy.
      - low
