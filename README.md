@@ -149,6 +149,18 @@ The Bessel rejection is taken at mid code, untrimmed, so it follows each
 corner's own mid-code frequency (467, 367 and 607 kHz at the corner's
 temperature). A Bessel response with a 500 kHz corner gives about 34 dB.
 
+The drift and spread are reported, not bound. Trimmed at 27 °C and 1.8 V,
+the Legendre corner moves by +2.2 to +2.3% at −40 °C and −3.4 to −3.6% at
+105 °C at every corner and supply (481.4 to 511.0, 480.9 to 510.8 and 483.1
+to 512.0 kHz over −40 to 105 °C), so the 105 °C points lie just outside
+±3%, which the stretch rows trimmed_corner_over_temperature and
+trimmed_drift print as unmet. The drift carries two caveats, given in the
+datasheet's section on it. The untrimmed mid-code corner at 27 °C and 1.8 V
+is 464.4 kHz at tt, 368.5 kHz at slow and 606.0 kHz at fast (463.3 to
+465.7 kHz over the tt samples), and the trim picks codes 70, 102 and 23. In
+Bessel mode it is 463.5, 366.9 and 607.0 kHz, and the trim picks 70, 102 and
+22.
+
 The open-loop HD3 of each op-amp, taken from its input error while the
 filter passes 1 Vppd at 50 kHz at mid code, is −56.8 to −57.6, −54.7 to
 −56.7 and −55.6 to −56.4 dBc, and INT1's loop gain at 150 kHz is at least
