@@ -150,7 +150,7 @@ corner's own mid-code frequency (467, 367 and 607 kHz at the corner's
 temperature). A Bessel response with a 500 kHz corner gives about 34 dB.
 
 The drift and spread are reported, not bound. Trimmed at 27 °C and 1.8 V,
-the Legendre corner moves by +2.2 to +2.3% at −40 °C and −3.4 to −3.6% at
+the Legendre corner moves by +2.2 to +2.3% at −40 °C and −3.5 to −3.6% at
 105 °C at every corner and supply (481.4 to 511.0, 480.9 to 510.8 and 483.1
 to 512.0 kHz over −40 to 105 °C), so the 105 °C points lie just outside
 ±3%, which the stretch rows trimmed_corner_over_temperature and
