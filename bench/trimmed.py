@@ -32,6 +32,8 @@ print shape_pass_db shape_stop_db"""
 # Bessel mode, first with the Legendre code still programmed, then trimmed in its own mode
 MEASURE += f"""
 
+* Bessel mode, on the nominal die only, since no Bessel row takes mismatch samples
+if nominal_die gt 0
 * Bessel corner with the Legendre code
 alter Vmode dc = $&trim_level
 {trimsearch.corner("legendre_code_fc")}
@@ -49,6 +51,10 @@ if (bessel_pass_db lt 0) or (gd_var_pct lt 0)
   echo "bessel: no shape or group delay, pass $&bessel_pass_db dB, delay $&gd_var_pct %"
   quit 1
 end
-print bessel_fc_khz bessel_shape_pass_db bessel_gd_var_pct bessel_gd0_ns"""
+print bessel_fc_khz bessel_shape_pass_db bessel_gd_var_pct bessel_gd0_ns
+end"""
 
-trimsearch.run("trimmed", SOURCE, MEASURE)
+# The kit's mismatch switch tells a mismatch sample from the nominal die
+NOMINAL = ".csparam nominal_die = {1 - MC_MM_SWITCH}"
+
+trimsearch.run("trimmed", SOURCE, MEASURE, extra=NOMINAL)
