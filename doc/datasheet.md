@@ -297,22 +297,22 @@ bandwidth do not scale with the code.
 
 | t | +0 | +1 | +2 | +3 | +4 | +5 | +6 | +7 |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 0.7236 | 0.7313 | 0.7382 | 0.7453 | 0.7510 | 0.7573 | 0.7628 | 0.7682 |
-| 8 | 0.7729 | 0.7781 | 0.7824 | 0.7868 | 0.7907 | 0.7950 | 0.7986 | 0.8023 |
-| 16 | 0.8053 | 0.8089 | 0.8120 | 0.8154 | 0.8180 | 0.8209 | 0.8234 | 0.8262 |
-| 24 | 0.8285 | 0.8312 | 0.8335 | 0.8359 | 0.8378 | 0.8401 | 0.8420 | 0.8441 |
-| 32 | 0.8394 | 0.8498 | 0.8592 | 0.8683 | 0.8768 | 0.8848 | 0.8926 | 0.8998 |
-| 40 | 0.9065 | 0.9134 | 0.9195 | 0.9255 | 0.9311 | 0.9369 | 0.9418 | 0.9469 |
-| 48 | 0.9516 | 0.9565 | 0.9608 | 0.9650 | 0.9689 | 0.9730 | 0.9768 | 0.9808 |
-| 56 | 0.9840 | 0.9874 | 0.9906 | 0.9939 | 0.9970 | 1.0001 | 1.0031 | 1.0059 |
-| 64 | 1.0000 | 1.0140 | 1.0280 | 1.0404 | 1.0532 | 1.0643 | 1.0758 | 1.0858 |
-| 72 | 1.0965 | 1.1058 | 1.1149 | 1.1237 | 1.1323 | 1.1400 | 1.1480 | 1.1552 |
-| 80 | 1.1627 | 1.1693 | 1.1762 | 1.1823 | 1.1886 | 1.1942 | 1.2001 | 1.2056 |
-| 88 | 1.2113 | 1.2161 | 1.2211 | 1.2257 | 1.2309 | 1.2354 | 1.2397 | 1.2435 |
-| 96 | 1.2396 | 1.2603 | 1.2817 | 1.3004 | 1.3216 | 1.3380 | 1.3566 | 1.3713 |
-| 104 | 1.3903 | 1.4038 | 1.4197 | 1.4319 | 1.4479 | 1.4592 | 1.4725 | 1.4833 |
-| 112 | 1.4979 | 1.5075 | 1.5197 | 1.5282 | 1.5404 | 1.5488 | 1.5592 | 1.5665 |
-| 120 | 1.5783 | 1.5855 | 1.5948 | 1.6011 | 1.6110 | 1.6171 | 1.6256 | 1.6313 |
+| 0 | 0.7238 | 0.7314 | 0.7386 | 0.7452 | 0.7512 | 0.7575 | 0.7628 | 0.7684 |
+| 8 | 0.7732 | 0.7780 | 0.7824 | 0.7870 | 0.7910 | 0.7950 | 0.7986 | 0.8024 |
+| 16 | 0.8055 | 0.8092 | 0.8122 | 0.8153 | 0.8179 | 0.8209 | 0.8236 | 0.8265 |
+| 24 | 0.8288 | 0.8313 | 0.8335 | 0.8358 | 0.8378 | 0.8401 | 0.8420 | 0.8443 |
+| 32 | 0.8395 | 0.8499 | 0.8592 | 0.8686 | 0.8767 | 0.8850 | 0.8925 | 0.8998 |
+| 40 | 0.9067 | 0.9133 | 0.9194 | 0.9256 | 0.9313 | 0.9367 | 0.9418 | 0.9470 |
+| 48 | 0.9518 | 0.9563 | 0.9606 | 0.9649 | 0.9690 | 0.9732 | 0.9769 | 0.9805 |
+| 56 | 0.9839 | 0.9874 | 0.9907 | 0.9941 | 0.9972 | 1.0001 | 1.0028 | 1.0057 |
+| 64 | 1.0000 | 1.0141 | 1.0277 | 1.0405 | 1.0529 | 1.0644 | 1.0754 | 1.0857 |
+| 72 | 1.0964 | 1.1055 | 1.1150 | 1.1234 | 1.1320 | 1.1400 | 1.1479 | 1.1548 |
+| 80 | 1.1626 | 1.1694 | 1.1760 | 1.1819 | 1.1884 | 1.1942 | 1.2002 | 1.2052 |
+| 88 | 1.2109 | 1.2158 | 1.2210 | 1.2258 | 1.2307 | 1.2348 | 1.2392 | 1.2432 |
+| 96 | 1.2391 | 1.2600 | 1.2817 | 1.3000 | 1.3211 | 1.3378 | 1.3559 | 1.3712 |
+| 104 | 1.3897 | 1.4036 | 1.4190 | 1.4315 | 1.4473 | 1.4585 | 1.4722 | 1.4826 |
+| 112 | 1.4973 | 1.5073 | 1.5187 | 1.5275 | 1.5400 | 1.5483 | 1.5583 | 1.5658 |
+| 120 | 1.5779 | 1.5849 | 1.5938 | 1.6002 | 1.6104 | 1.6167 | 1.6247 | 1.6302 |
 <!-- end trim-table -->
 
 ![corner against code](plots/corner_code.png)
@@ -339,12 +339,12 @@ and the last line gives what the simulations actually reached.
 
 | Term | Figure | Source |
 |---|---|---|
-| Quantisation, half the largest step of the code table | ±0.85% | javrel/code_table.csv |
+| Quantisation, half the largest step of the code table | ±0.86% | javrel/code_table.csv |
 | Code table against the die, worst corner (row table_error) | ±0.30% | run ff06e25-extracted |
 | Supply, 1.62 to 1.98 V against 1.8 V, trimmed, worst corner | ±0.06% | run ff06e25-extracted |
 | Mismatch, 10 samples at tt, slow and fast, against the nominal die | ±1.04% | run d42d2d7-ci |
 | Tester's measurement of f_mid (assumed, not measured here) | ±0.50% | assumption |
-| Sum | ±2.74% | against ±3% |
+| Sum | ±2.75% | against ±3% |
 | Worst trimmed corner simulated, every corner, supply and sample | 0.68% from 500 kHz | runs ff06e25-extracted and d42d2d7-ci |
 <!-- end budget -->
 
@@ -419,11 +419,15 @@ the Bessel sub-arrays and their switches, and the two phase-lead resistors)
 is drawn, 387 × 270 µm (0.105 mm²). It is clean in KLayout's and Magic's DRC
 decks and matches its schematic in LVS (`signoff run signoff/integ_in.toml`).
 INT2 to INT4 and the bias cell are schematics, so the area of the whole
-filter is not known yet. The extraction adds 627 fF between each C1's
-plate nets beside the MIM devices' own, most of which the MIM model already
-holds (design review R14), so the drawn C1 simulates about 4.8% larger than
-the schematic's. The code table was made with the previous drawing of INT1,
-whose C1 carried 4.9%, and has not been remade on this one.
+filter is not known yet. Magic's extraction puts 627 fF between each C1's
+plate nets beside the MIM devices' own, most of which is the plates'
+capacitance counted a second time (design review R14). The drawn INT1 is
+therefore simulated on `make mim`'s netlist, which removes one lone kit
+unit's plate coupling per MIM device (577.9 fF on each C1 and 258.0 fF on
+each Bessel sub-array), so the drawn C1 differs from the schematic's only by
+its wiring. The code table (commit 715c762) and the model's parameter files
+(commit 6bf1514) were made on that netlist, while the generated tables of
+the results, the budget and the drift are still the first version's.
 
 ## Model
 
