@@ -236,8 +236,10 @@ their CPU seconds.
 
 integ_in is drawn by `layout/integ_in.tcl`, one Magic script with the kit's
 device generators, one set of drawing helpers and explicit wires placed from
-fixed tables, and measures 387 × 270 µm (0.105 mm², against the plan's
-0.035 mm²). The eight banks (43.9 × 105.4 µm each, with a dummy unit at both
+fixed tables, and measures 387.1 × 270.2 µm (0.105 mm², against the plan's
+0.035 mm²). The script is 1,858 lines, so it is not yet the short script
+that the whole filter's drawing needs: the op-amp is still drawn by a
+generic row drawer (`opamp_mos_row`). The eight banks (43.9 × 105.4 µm each, with a dummy unit at both
 ends of every row and a dummy row above and below) sit in one row at the top
 in the order p n n p p n n p, the n banks mirrored, with the trim bus and the
 supplies joined by abutment. Below them a channel of metal2 tracks carries
@@ -247,7 +249,7 @@ vgn and outp on adjacent tracks in that order.
 The C1 array holds six rows of eight unit MIMs in the column order
 A B B A B A A B inside a ring of 2 µm dummy strips. The four middle rows are
 C1 (20.08 µm units), and the outer two rows are the Bessel sub-arrays
-(18.68 µm units), the p side's in the A columns and the n side's in the B
+(18.94 µm units), the p side's in the A columns and the n side's in the B
 columns, so that both capacitors and both sub-arrays share one centroid.
 Every top plate faces the virtual ground side. Both top-plate buses run above
 the array, swap places halfway along it and rise to the channel at mirrored
