@@ -206,8 +206,15 @@ configurations ended in SIGNOFF PASS. Every figure of that run equals the
 | all rows | 150 | 202.0 | |
 
 The two circuit faults add 230 s at the end, each with a clean and a faulted
-run of its bench at tt. The 6bf1514 run, on a busier machine, spent 1890 s
-and 242 CPU-minutes in the same rows.
+run of its bench at tt. The 6bf1514 run spent 1890 s and 242 CPU-minutes in
+the same rows. After 3bba799 the trimmed bench takes its Bessel figures on
+the nominal die only, since no Bessel row takes mismatch samples, which cut
+its CPU-minutes from 59.5 to 49.5; yet the next `.ci/run`, on a clean clone
+of commit b256c7d, took 2116 s (35.3 minutes), with 1787 s in the rows and
+305 s in the faults, because every other bench ran 10 to 50% slower in it
+(codes 59.1 CPU-minutes, 228 in all). Its figures equal the 6bf1514 run's to
+the last digit. The run time on this machine therefore varies by about 15%
+between runs, and CI meets the 30-minute aim in neither.
 
 Most of a filter bench's time goes into reading the netlist and into
 operating points. With the supply up, every operating point of the whole
