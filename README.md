@@ -52,7 +52,9 @@ eight units that `bessel` switches in, and C2 to C4 are split into eight
 kept units and eight Legendre-only units that `bessel` switches out
 (spice/cint.spice, cell csub). Every switch is a 40/0.5 µm native NMOS
 between the virtual ground and the sub-array's top plate, where nothing
-swings, so its 44 to 74 Ω are constant. A sub-array that is off has its top
+swings, so its resistance (44 to 74 Ω over the corners, a figure from the
+design review of the second version's plan, not measured by a bench here)
+does not depend on the signal. A sub-array that is off has its top
 plate tied to its own bottom plate by a 1/0.5 µm native switch, so it holds
 no charge and loads nothing. No switch goes to vcm, because a native device
 with its gate at 0 V conducts while its terminals sit near 0 V at power-up.
@@ -147,7 +149,8 @@ trimmed with its own code, from its own mid-code corner.
 
 The Bessel rejection is taken at mid code, untrimmed, so it follows each
 corner's own mid-code frequency (467, 367 and 607 kHz at the corner's
-temperature). A Bessel response with a 500 kHz corner gives about 34 dB.
+temperature). The plan estimates about 34 dB for a Bessel corner at
+500 kHz; no bench here measures the rejection with the Bessel code.
 
 The drift and spread are reported, not bound. Trimmed at 27 °C and 1.8 V,
 the Legendre corner moves by +2.2 to +2.3% at −40 °C and −3.5 to −3.6% at

@@ -84,6 +84,7 @@ fast). C1 gains a sub-array of eight units that bessel switches in, and C2 to
 C4 are split into eight kept units and eight Legendre-only units that bessel
 switches out. Every switch is a 40/0.5 µm native NMOS between the virtual
 ground and the sub-array's top plate, where nothing swings, so its 44 to 74 Ω
+(a figure from the design review of the plan, not measured by a bench here)
 do not depend on the signal. A sub-array that is off has its top plate tied
 to its own bottom plate by a 1/0.5 µm native switch, so it holds no charge
 and loads nothing. No switch goes to vcm, because a native device with its
@@ -101,8 +102,9 @@ Made by `doc/plots.py` from runs 715c762-response-legendre and
 
 The Bessel response keeps its group delay within a few percent up to the
 corner, where the Legendre delay rises by about 80%, and pays for it in
-rejection: a 500 kHz Bessel corner gives about 30 to 36 dB at 2 MHz, against
-the Legendre response's 50 to 65 dB. The specification's rows judge the
+rejection: at mid code, untrimmed, the Bessel response gives 37.0, 44.0 and
+29.4 dB at 2 MHz at tt, slow and fast, against the Legendre response's 57.9,
+65.1 and 50.0 dB (CI run on 6bf1514). The specification's rows judge the
 Legendre response. The Bessel rows are the project's own and are listed under
 the results.
 
@@ -357,8 +359,8 @@ trim does not correct it: at 105 °C the trimmed corner lies just outside ±3%.
 
 Two caveats apply to every drift figure. About a third of the simulated drift
 (near −145 ppm/K on the corner) is not explained by the kit's res_high_po
-coefficients, which account for 55 to 70% of it by hand calculation, and its
-cause is not identified. And ngspice evaluates pow() of a negative base in a
+coefficients, which account for 55 to 70% of it by the design plan's
+estimate (not a run of this project), and its cause is not identified. And ngspice evaluates pow() of a negative base in a
 behavioural expression as a positive number, while the kit's res_high_po end
 resistance is such an expression in (|V| − 1.7), so the simulated ends and
 their temperature behaviour are not what the kit's model intends. Treat the
