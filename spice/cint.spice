@@ -22,18 +22,41 @@ X2 top bot cint8 w=20.08
 .ends
 
 * Mode-switched sub-array
-* Eight units whose top plate reaches the virtual ground vg through a native
-* switch that on closes. Where off is high instead, the second switch ties the
-* top plate to the plate node, so the idle units hold no charge and load
-* nothing. Both switches sit where nothing swings, so their resistance is
-* constant. A switch to vcm would conduct at power-up with its gate at 0 V.
-.subckt csub vg plate on off vss w=20
+* Eight units whose top plate reaches the virtual ground vg through a T of
+* two native switches that on closes. Where off is high instead, a second T
+* ties the top plate to the plate node, so the idle units hold no charge and
+* load nothing. A native device with 0 V on its gate conducts once one of its
+* terminals comes within about 0.65 V of it, and the plate node swings with
+* the output, so neither switch may stand alone between the two nodes while
+* it is open: the midpoint of each open T is pulled to vdd. The device at the
+* virtual ground then sees a steady source and drain and stays off, and the
+* leak of the outer one flows from vdd into the plate node, which the op-amp
+* drives. No switch goes to vcm, because a native device with its gate at
+* 0 V conducts while its terminals sit near 0 V at power-up.
+.subckt csub vg plate on off vdd vss w=20
 X1 top plate cint8 w={w}
-* 40/0.5 um, 8 fingers: 44 to 74 Ohm over the corners, under the 220 Ohm that keeps the Legendre shape within 0.1 dB
-XMs vg on top vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+
+* Mode T, vg to the top plate
+* 40/0.5 um, 8 fingers, each: the pair measures 82 to 185 Ohm from -40 to
+* 105 C at 1.62 and 1.98 V over tt, ss, ff, sf and fs, under the 220 Ohm that
+* keeps the Legendre shape within 0.1 dB
+XMs1 vg on mid vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* Hold switch carries no signal current: smallest native device
-XMh top off plate vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XMs2 mid on top vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* Long, narrow pull-up: it carries only the outer device's leak (under 2 uA
+* with the plate at 0.45 V at ff and 105 C), and 6 to 18 uA at most limits
+* what the inner device passes into vg while vg sits near 0 V at power-up
+XMsu mid on vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* Hold T, top plate to the plate node
+* It carries no signal current: smallest native devices, and the same pull-up
+XMh1 top off hmid vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMh2 hmid off plate vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMhu hmid off vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 .ends
 

@@ -34,8 +34,8 @@ XCn vgp platen cint8 w={wk}
 
 * Legendre-only units, switched out with bessel high
 Xmode bessel legendre vdd vss modeinv
-XCsp vgn platep legendre bessel vss csub w={ws}
-XCsn vgp platen legendre bessel vss csub w={ws}
+XCsp vgn platep legendre bessel vdd vss csub w={ws}
+XCsn vgp platen legendre bessel vdd vss csub w={ws}
 
 * Phase-lead resistors, bottom plate to output
 * The op-amp's finite bandwidth lags each integrator by f/(beta GBW), and the

@@ -41,8 +41,8 @@ XC1n vgp platen cint1
 * units of 18.94 um add 5.83 pF per side. The 1.0085 scales the whole
 * Bessel set (spice/integ.spice).
 Xmode bessel legendre vdd vss modeinv
-XC1bp vgn platep bessel legendre vss csub w=18.94
-XC1bn vgp platen bessel legendre vss csub w=18.94
+XC1bp vgn platep bessel legendre vdd vss csub w=18.94
+XC1bn vgp platen bessel legendre vdd vss csub w=18.94
 
 * Phase-lead resistors, bottom plate to output
 * Sized as in integ, Rz C1 = 1/(2 pi GBW beta) + 1.7 ns, with GBW = 34.7 MHz
