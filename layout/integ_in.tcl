@@ -1493,31 +1493,43 @@ proc draw_c1array {} {
     set x_legendre 3.95
     set device sky130_fd_pr__nfet_03v3_nvt
     set switch [mos_device $device 5 0.5 8]
-    set hold [mos_device $device 1 0.5 1]
+    set hold [mos_device $device 1 0.5 2]
+    set pull [mos_device sky130_fd_pr__pfet_01v8 0.42 1 1]
     set ninv [mos_device sky130_fd_pr__nfet_01v8 1 0.15 1]
     set pinv [mos_device sky130_fd_pr__pfet_01v8 2 0.15 1]
 
-    # Bessel switches, P then N, drains (even stripes) on the top plates' buses
+    # Mode T of each side, P then N, XMs1 above XMs2
+    # Both are strapped alike, even stripes above the centre and odd ones below, so
+    # XMs1 has vg above and mid below, and XMs2 mid above and the top plate below.
     set sw_y [expr {$y_high + 4.5}]
+    set sw2_y [expr {$sw_y - 11.92}]
     set xp 8.8
     set xn [expr {$xp + 2 * [dict get $switch edge_x] + 0.75}]
-    place [dict get $switch cell] XMsp $xp $sw_y
-    place [dict get $switch cell] XMsn $xn $sw_y
     set d 1.25
-    foreach x [list $xp $xn] {
-        mos_strap $switch $x [expr {$sw_y + $d}] 0 [mos_stripe $switch $x 0]
-        mos_strap $switch $x [expr {$sw_y - $d}] 1 [mos_stripe $switch $x 7]
-        ring_contacts h [expr {$sw_y - [dict get $switch ring_y]}] \
-            [expr {$x - [dict get $switch ring_x] + 0.2}] [expr {$x + [dict get $switch ring_x] - 0.2}]
+    foreach y [list $sw_y $sw2_y] inst {XMs1 XMs2} {
+        foreach x [list $xp $xn] side {p n} {
+            place [dict get $switch cell] $inst$side $x $y
+            mos_strap $switch $x [expr {$y + $d}] 0 [mos_stripe $switch $x 0]
+            mos_strap $switch $x [expr {$y - $d}] 1 [mos_stripe $switch $x 7]
+            ring_contacts h [expr {$y - [dict get $switch ring_y]}] \
+                [expr {$x - [dict get $switch ring_x] + 0.2}] [expr {$x + [dict get $switch ring_x] - 0.2}]
+        }
+        set bar_y [mos_gate_bars $switch $xp $y $x_bessel $xn left]
+        mos_gate_bars $switch $xn $y $xp $xn left
+        via via1 $x_bessel $bar_y
+        set rail [expr {$y - [dict get $switch ring_y]}]
+        rect metal1 $x_vss [expr {$rail - 0.15}] [expr {$xn + [dict get $switch ring_x]}] [expr {$rail + 0.15}]
+        stack $x_vss $rail 1 3
     }
-    set bar_y [mos_gate_bars $switch $xp $sw_y $x_bessel $xn left]
-    mos_gate_bars $switch $xn $sw_y $xp $xn left
-    via via1 $x_bessel $bar_y
-    set rail [expr {$sw_y - [dict get $switch ring_y]}]
-    rect metal1 $x_vss [expr {$rail - 0.15}] [expr {$xn + [dict get $switch ring_x]}] [expr {$rail + 0.15}]
-    stack $x_vss $rail 1 3
 
-    # Their drains up to ta (P) and tb (N); tb stops short of the P riser
+    # Join mid on metal3 at each device's centre
+    foreach x [list $xp $xn] {
+        via via2 $x [expr {$sw_y - $d}]
+        via via2 $x [expr {$sw2_y + $d}]
+        line metal3 0.4 $x [expr {$sw2_y + $d}] $x [expr {$sw_y - $d}]
+    }
+
+    # XMs1's vg stripes up to ta (P) and tb (N); tb stops short of the P riser
     set rise_p [mos_stripe $switch $xp 0]
     set rise_n [mos_stripe $switch $xn 0]
     foreach {x top} [list $rise_p $ta_y1 $rise_n $tb_y1] {
@@ -1535,72 +1547,109 @@ proc draw_c1array {} {
     rect via3 [expr {$step - 2.9}] [expr {$tb_y0 + 0.1}] [expr {$step - 2.1}] [expr {$tb_y1 - 0.1}]
     rect via3 [expr {$step + 2.1}] [expr {$ta_y0 + 0.1}] [expr {$step + 2.9}] [expr {$ta_y1 - 0.1}]
 
-    # Their sources onto the sub-array verticals through metal4
+    # XMs2's top-plate stripes onto the sub-array verticals through metal4
+    # P's line first drops below the pair, so that it runs under no N device.
     set src_p [mos_stripe $switch $xp 7]
     set src_n [mos_stripe $switch $xn 7]
-    set yp [expr {$y_high - 4.0}]
-    stack $src_p [expr {$sw_y - $d}] 2 4
-    line metal4 1.2 $src_p [expr {$sw_y - $d + 0.6}] $src_p [expr {$yp - 0.6}]
+    set src_y [expr {$sw2_y - $d}]
+    set yp [expr {$sw2_y - 4.4}]
+    stack $src_p $src_y 2 4
+    line metal4 1.2 $src_p [expr {$src_y + 0.6}] $src_p [expr {$yp - 0.6}]
     line metal4 1.2 [expr {$src_p - 0.6}] $yp [expr {$sp_x + 0.6}] $yp
     via via4 $sp_x $yp
-    stack $src_n [expr {$sw_y - $d}] 2 4
-    line metal4 1.2 [expr {$src_n - 0.6}] [expr {$sw_y - $d}] [expr {$sn_x + 0.6}] [expr {$sw_y - $d}]
-    via via4 $sn_x [expr {$sw_y - $d}]
+    stack $src_n $src_y 2 4
+    line metal4 1.2 [expr {$src_n - 0.6}] $src_y [expr {$sn_x + 0.6}] $src_y
+    via via4 $sn_x $src_y
+
+    # Pull-ups, each in the n-well of its own n-tap ring on vdd
+    # The mode pair sits between XMs1 and XMs2 on bessel, the hold pair above the hold
+    # T on legendre. Each drain (stripe 1) lies under its side's link, and each source
+    # rises to the ring's rail.
+    set hold_y [expr {$y_low + 9.0}]
+    set hp 9.0
+    set hn 14.0
+    set su_y [expr {$sw_y - 5.92}]
+    set hu_y [expr {$hold_y + 4.0}]
+    set pull_c [expr {[dict get $pull metal_top] - [dict get $pull w] / 2.0}]
+    set pull_dx [expr {[dict get $pull first] + [dict get $pull pitch]}]
+    foreach {row y x_p x_n gate top} [list su $su_y $xp $xn $x_bessel 3 hu $hu_y $hp $hn $x_legendre 2] {
+        set ux_p [expr {$x_p - $pull_dx}]
+        set ux_n [expr {$x_n - $pull_dx}]
+        set rail [expr {$y + [dict get $pull ring_y]}]
+        foreach x [list $x_p $x_n] ux [list $ux_p $ux_n] side {p n} {
+            place [dict get $pull cell] XM$row$side $ux $y
+            rect nwell [expr {$ux - [dict get $pull edge_x] - 0.2}] [expr {$y - [dict get $pull edge_y] - 0.2}] \
+                [expr {$ux + [dict get $pull edge_x] + 0.2}] [expr {$y + [dict get $pull edge_y] + 0.2}]
+            stack $x [expr {$y + $pull_c}] 1 $top
+            set source [mos_stripe $pull $ux 0]
+            line metal1 0.26 $source [expr {$y + $pull_c}] $source $rail
+            ring_contacts h $rail [expr {$ux - [dict get $pull ring_x] + 0.2}] [expr {$ux + [dict get $pull ring_x] - 0.2}]
+        }
+        set bar_y [mos_gate_bars $pull $ux_p $y $gate $ux_n left]
+        mos_gate_bars $pull $ux_n $y $ux_p $ux_n left
+        via via1 $gate $bar_y
+        rect metal1 $x_vdd [expr {$rail - 0.15}] [expr {$ux_n + [dict get $pull ring_x]}] [expr {$rail + 0.15}]
+        stack $x_vdd $rail 1 3
+    }
 
     # Mode inverter, PMOS above NMOS: bessel in, legendre out
     set inv_x 8.0
-    set py [expr {$y_high - 8.0}]
-    set ny [expr {$y_high - 13.0}]
+    set py [expr {$y_high - 18.0}]
+    set ny [expr {$y_high - 23.0}]
     set pd [expr {[dict get $pinv w] / 4.0}]
     set nd [expr {max(0.25, [dict get $ninv w] / 4.0)}]
+    set tie_x [expr {$inv_x + 1.0}]
     place [dict get $pinv cell] XMip $inv_x $py
     place [dict get $ninv cell] XMin $inv_x $ny
     rect nwell [expr {$inv_x - [dict get $pinv edge_x] - 0.2}] [expr {$py - [dict get $pinv edge_y] - 0.2}] \
         [expr {$inv_x + [dict get $pinv edge_x] + 0.2}] [expr {$py + [dict get $pinv edge_y] + 0.2}]
     foreach {info y d} [list $pinv $py $pd $ninv $ny $nd] {
         mos_strap $info $inv_x [expr {$y + $d}] 0 $x_legendre
-        mos_strap $info $inv_x [expr {$y - $d}] 1 [expr {$inv_x + 1.0}]
-        via via2 [expr {$inv_x + 1.0}] [expr {$y - $d}]
-        set gate_y [mos_gate_bars $info $inv_x $y $x_bessel $inv_x left]
-        via via1 $x_bessel $gate_y
+        mos_strap $info $inv_x [expr {$y - $d}] 1 $tie_x
+        set bar_y [mos_gate_bars $info $inv_x $y $x_bessel $inv_x left]
+        via via1 $x_bessel $bar_y
     }
-    line metal3 0.4 $x_vdd [expr {$py - $pd}] [expr {$inv_x + 1.0}] [expr {$py - $pd}]
-    line metal3 0.4 $x_vss [expr {$ny - $nd}] [expr {$inv_x + 1.0}] [expr {$ny - $nd}]
+    via via2 $tie_x [expr {$py - $pd}]
+    line metal3 0.4 $x_vdd [expr {$py - $pd}] $tie_x [expr {$py - $pd}]
     set prail [expr {$py + [dict get $pinv ring_y]}]
     ring_contacts h $prail [expr {$inv_x - [dict get $pinv ring_x] + 0.2}] [expr {$inv_x + [dict get $pinv ring_x] - 0.2}]
     rect metal1 $x_vdd [expr {$prail - 0.15}] [expr {$inv_x + [dict get $pinv ring_x]}] [expr {$prail + 0.15}]
     stack $x_vdd $prail 1 3
+
+    # Drop the NMOS source onto its ring's rail on metal2
+    # vdd runs down past the inverter on metal3, so the source can't reach vss there.
     set nrail [expr {$ny - [dict get $ninv ring_y]}]
     ring_contacts h $nrail [expr {$inv_x - [dict get $ninv ring_x] + 0.2}] [expr {$inv_x + [dict get $ninv ring_x] - 0.2}]
-    rect metal1 $x_vss [expr {$nrail - 0.15}] [expr {$inv_x + [dict get $ninv ring_x]}] [expr {$nrail + 0.15}]
+    rect metal1 $x_vss [expr {$nrail - 0.15}] [expr {$tie_x + 0.16}] [expr {$nrail + 0.15}]
+    line metal2 0.3 $tie_x [expr {$ny - $nd}] $tie_x $nrail
+    via via1 $tie_x $nrail
     stack $x_vss $nrail 1 3
 
-    # Hold switches, P then N: stripe 0 on the plate bus, stripe 1 on the sub-array
-    # Their straps sit 0.3 um higher than a centred pair, to clear the gate bar of a 1 um device.
-    set hold_y [expr {$y_low + 9.0}]
-    set hp 9.0
-    set hn 14.0
-    place [dict get $hold cell] XMhp $hp $hold_y
-    place [dict get $hold cell] XMhn $hn $hold_y
-    foreach {x plate_y sub_y sub_x} [list $hp $bp_y1 [expr {$y_low + 4.0}] $sp_x $hn $bn_y1 [expr {$y_low - 4.0}] $sn_x] {
+    # Hold T of each side, XMh1 and XMh2 as the two fingers of one device
+    # Stripe 0 is on the plate bus, stripe 1 is hmid up to the pull-up's drain, and
+    # stripe 2 is on the sub-array.
+    set strap_y [expr {$hold_y + [dict get $hold metal_top] - [dict get $hold w] / 2.0}]
+    foreach {x side plate_y sub_y sub_x} [list $hp p $bp_y1 [expr {$y_low + 4.0}] $sp_x \
+            $hn n $bn_y1 [expr {$y_low - 4.0}] $sn_x] {
+        place [dict get $hold cell] XMh$side $x $hold_y
         set plate_x [mos_stripe $hold $x 0]
-        set link_x [mos_stripe $hold $x 1]
-        mos_strap $hold $x [expr {$hold_y + 0.6}] 0 $plate_x
-        mos_strap $hold $x $hold_y 1 $link_x
-        via via2 $plate_x [expr {$hold_y + 0.6}]
-        line metal3 0.4 $plate_x [expr {$plate_y - 1.0}] $plate_x [expr {$hold_y + 0.6}]
+        set link_x [mos_stripe $hold $x 2]
+        stack $plate_x $strap_y 1 3
+        line metal3 0.4 $plate_x [expr {$plate_y - 1.0}] $plate_x $strap_y
         stack $plate_x [expr {$plate_y - 1.0}] 3 4
-        via via2 $link_x $hold_y
-        line metal3 0.4 $link_x $sub_y $link_x $hold_y
+        stack $link_x $strap_y 1 3
+        line metal3 0.4 $link_x $sub_y $link_x $strap_y
         stack $link_x $sub_y 3 4
         line metal4 1.2 [expr {$link_x - 0.6}] $sub_y [expr {$sub_x + 0.6}] $sub_y
         via via4 $sub_x $sub_y
+        via via1 $x $strap_y
+        line metal2 0.3 $x $strap_y $x [expr {$hu_y + $pull_c}]
         ring_contacts h [expr {$hold_y - [dict get $hold ring_y]}] \
             [expr {$x - [dict get $hold ring_x] + 0.2}] [expr {$x + [dict get $hold ring_x] - 0.2}]
     }
-    set gate_y [mos_gate_bars $hold $hp $hold_y $x_legendre $hn left]
+    set hold_bar [mos_gate_bars $hold $hp $hold_y $x_legendre $hn left]
     mos_gate_bars $hold $hn $hold_y $hp $hn left
-    via via1 $x_legendre $gate_y
+    via via1 $x_legendre $hold_bar
     set hrail [expr {$hold_y - [dict get $hold ring_y]}]
     rect metal1 $x_vss [expr {$hrail - 0.15}] [expr {$hn + [dict get $hold ring_x]}] [expr {$hrail + 0.15}]
     stack $x_vss $hrail 1 3
@@ -1611,9 +1660,9 @@ proc draw_c1array {} {
 
     # Vertical lines and their ports at the top edge
     line metal3 1.0 $x_vss [expr {$hrail - 0.5}] $x_vss $ta_y1
-    line metal3 1.0 $x_vdd [expr {$py - $pd - 0.2}] $x_vdd $ta_y1
+    line metal3 1.0 $x_vdd [expr {$hu_y + [dict get $pull ring_y] - 0.5}] $x_vdd $ta_y1
     line metal2 0.3 $x_bessel [expr {$ny - 1.2}] $x_bessel $ta_y1
-    line metal2 0.3 $x_legendre [expr {$gate_y - 0.2}] $x_legendre [expr {$py + $pd + 0.2}]
+    line metal2 0.3 $x_legendre [expr {$hold_bar - 0.2}] $x_legendre [expr {$py + $pd + 0.2}]
     pin vss metal3 [expr {$x_vss - 0.5}] [expr {$ta_y1 - 1.0}] [expr {$x_vss + 0.5}] $ta_y1
     pin vdd metal3 [expr {$x_vdd - 0.5}] [expr {$ta_y1 - 1.0}] [expr {$x_vdd + 0.5}] $ta_y1
     pin bessel metal2 [expr {$x_bessel - 0.15}] [expr {$ta_y1 - 1.0}] [expr {$x_bessel + 0.15}] $ta_y1
