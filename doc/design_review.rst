@@ -5,7 +5,7 @@ The plan was reviewed against the specification before design work began,
 and a second reading of the plan added three cases (S1 to S3). A review of
 the first cut on transistors added R6 to R12, and the work on the
 real-number model added M1 to M4. The review of the corners, the drawn core
-and the model added R13 to R21, and the review of the second version's plan
+and the model added R13 to R21, the review of the Bessel mode R22, and the review of the second version's plan
 V1 to V5, whose results come from the CI run on a clean clone of commit
 6bf1514 (doc/runs/6bf1514-ci.csv). Each finding below is a
 failing case, with its severity, the fix that the design carries, and the
@@ -252,7 +252,7 @@ corner, table error, HD3 and bank HD3); the rest were not compared.
        switch-placement search, tap search and left-edge track assigner
        are replaced by fixed coordinate and track tables. The generic row
        drawer of the op-amp (opamp_mos_row) is still there, and the script
-       is 1,858 lines, so it is not yet short.
+       is 1,907 lines, so it is not yet short.
      - make layout and signoff run signoff/integ_in.toml: DRC clean in KLayout's and Magic's decks, LVS matched, int1_excess_phase 0.42, 0.25 and 0.64 deg (SIGNOFF PASS in the CI run on 6bf1514).
    * - R17
      - The drawn core was three times the planned area, 0.014 mm² of it
@@ -298,14 +298,20 @@ corner, table error, HD3 and bank HD3); the rest were not compared.
      - The row's description says so. The slow and fast figures are its
        accuracy.
      - Row table_error: 0.0001, 0.22 and 0.34% in the CI run on 6bf1514.
+   * - R22
+     - Open mode switch leaked the plate swing into the virtual ground:
+       Bessel HD3 -50.6 dBc at ff, 105 C, 1.62 V.
+     - high
+     - Mode and hold switches are Ts, pulled to vdd while open.
+     - hd3 rows at 1.62 V: -88.7 dBc there (crossings, f308d40).
    * - V1
      - An off sub-array held at vcm hangs 6.7 to 7.4 pF behind each
        phase-lead resistor and takes the CM margin of INT2 and INT4 to 35
        to 38 deg at fast.
      - high
      - An off sub-array has its top plate tied to its own bottom plate by a
-       1/0.5 µm native switch, so it carries no signal and loads nothing
-       (spice/cint.spice, cell csub).
+       T of two 1/0.5 µm native switches, so it carries no signal and loads
+       nothing (spice/cint.spice, cell csub).
      - Rows bessel_dm_loop_stability and bessel_cm_loop_stability (bench
        loops_bessel, codes 0, 64 and 127, at least 45 deg) and the
        Legendre loop rows: Bessel DM 67.2, 74.0 and 61.0 deg and CM 65.0, 68.1 and 60.2 deg; Legendre DM 64.8, 69.6 and 57.4 deg and CM 66.0, 67.6 and 62.8 deg (CI run on 6bf1514).

@@ -50,17 +50,27 @@ Each capacitor is g × 8.376 pF, the scale of the Legendre set, so the
 Bessel set is 18.77, 9.06, 5.63 and 1.96 pF. C1 gains a sub-array of
 eight units that `bessel` switches in, and C2 to C4 are split into eight
 kept units and eight Legendre-only units that `bessel` switches out
-(spice/cint.spice, cell csub). Every switch is a 40/0.5 µm native NMOS
-between the virtual ground and the sub-array's top plate, where nothing
-swings, so its resistance (44 to 74 Ω over the corners, a figure from the
-design review of the second version's plan, not measured by a bench here)
-does not depend on the signal. A sub-array that is off has its top
-plate tied to its own bottom plate by a 1/0.5 µm native switch, so it holds
-no charge and loads nothing. No switch goes to vcm, because a native device
-with its gate at 0 V conducts while its terminals sit near 0 V at power-up.
-Each integrator makes the complement of `bessel` with its own inverter. The
-sub-arrays' bottom plates join the plate node, so each integrator keeps one
-phase-lead resistor, sized for the Legendre capacitor.
+(spice/cint.spice, cell csub).
+
+Each sub-array's top plate reaches the virtual ground through a T switch:
+two 40/0.5 µm native NMOS in series, whose midpoint a 0.42/1 µm PMOS pulls
+to vdd while the T is open. A sub-array that is off has its top plate tied
+to its own bottom plate, the plate node, by a second T of two 1/0.5 µm
+native devices with the same pull-up, so the idle units hold no charge and
+load nothing. A native device with 0 V on its gate conducts once one of its
+terminals comes within about 0.65 V of the gate, and the plate node swings
+with the output. A lone open switch between the virtual ground and a node
+that follows the plate would therefore leak a current that depends on the
+signal (doc/failure-open-mode-switch-leak.rst). In an open T the device at
+the virtual ground has steady voltages on every terminal and stays off, and
+the outer device leaks from vdd into the plate node, which the op-amp
+drives. A closed mode T adds its resistance in series with the sub-array,
+which row mode_switch_resistance holds to its budget of 220 Ω. No
+switch goes to vcm, because a native device with its gate at 0 V conducts
+while its terminals sit near 0 V at power-up. Each integrator makes the
+complement of `bessel` with its own inverter. The sub-arrays' bottom plates
+join the plate node, so each integrator keeps one phase-lead resistor, sized
+for the Legendre capacitor.
 
 The specification's rows judge the Legendre response. Bessel mode has rows
 of its own, listed under the results. It can't reach 40 dB of rejection at
@@ -247,7 +257,7 @@ their CPU seconds.
 integ_in is drawn by `layout/integ_in.tcl`, one Magic script with the kit's
 device generators, one set of drawing helpers and explicit wires placed from
 fixed tables, and measures 387.1 × 270.2 µm (0.105 mm², against the plan's
-0.035 mm²). The script is 1,858 lines, so it is not yet the short script
+0.035 mm²). The script is 1,907 lines, so it is not yet the short script
 that the whole filter's drawing needs: the op-amp is still drawn by a
 generic row drawer (`opamp_mos_row`). The eight banks (43.9 × 105.4 µm each, with a dummy unit at both
 ends of every row and a dummy row above and below) sit in one row at the top
@@ -264,8 +274,11 @@ columns, so that both capacitors and both sub-arrays share one centroid.
 Every top plate faces the virtual ground side. Both top-plate buses run above
 the array, swap places halfway along it and rise to the channel at mirrored
 places, and both bottom-plate buses run below it to the phase-lead resistors. The sub-arrays' top plates
-are joined on metal5. Their native switches (40/0.5 µm), hold switches
-(1/0.5 µm) and the mode inverter sit in a column left of the array. The
+are joined on metal5. Their mode T switches (two 40/0.5 µm native devices
+a side, one above the other), hold T switches (two 1/0.5 µm native devices
+a side, drawn as the two fingers of one device), the four 0.42/1 µm
+pull-ups, each in an n-well of its own, and the mode inverter sit in a
+column left of the array. The
 op-amp is placed upside down beside the array with its ports facing the
 channel, and the two phase-lead resistors sit between them. The op-amp has a
 common-centroid input pair with dummies, interleaved loads and interleaved

@@ -82,23 +82,32 @@ both modes' corners within 1% of each other at every corner (run
 f09b889-bessel-scale in doc/runs: −0.13, −0.46 and +0.46% at tt, slow and
 fast). C1 gains a sub-array of eight units that bessel switches in, and C2 to
 C4 are split into eight kept units and eight Legendre-only units that bessel
-switches out. Every switch is a 40/0.5 µm native NMOS between the virtual
-ground and the sub-array's top plate, where nothing swings, so its 44 to 74 Ω
-(a figure from the design review of the plan, not measured by a bench here)
-do not depend on the signal. A sub-array that is off has its top plate tied
-to its own bottom plate by a 1/0.5 µm native switch, so it holds no charge
-and loads nothing. No switch goes to vcm, because a native device with its
-gate at 0 V conducts while its terminals sit near 0 V during power-up. Each
-integrator makes the complement of bessel with its own inverter. The
-sub-arrays' bottom plates join the plate node, so each integrator keeps the
-one phase-lead resistor sized for its Legendre capacitor.
+switches out.
+
+Each sub-array reaches the virtual ground through a T switch, two 40/0.5 µm
+native NMOS in series whose midpoint a small PMOS pulls to VDD while the T
+is open. A sub-array that is off has its top plate tied to its own bottom
+plate by a second T of two 1/0.5 µm native devices with the same pull-up,
+so it holds no charge and loads nothing. A native device with 0 V on its
+gate leaks once a terminal comes within about 0.65 V of the gate, and the
+plate node swings with the output. In an open T the device at the virtual
+ground has steady voltages on every terminal and stays off, and the outer
+device leaks from VDD into the plate node, which the op-amp drives, so no
+open switch adds a current that depends on the signal to a virtual ground.
+A closed mode T measures 92 to 150 Ω over the corners and both supply ends
+(row mode_switch_resistance, at most 220 Ω). No switch goes to vcm, because
+a native device with its gate at 0 V conducts while its terminals sit near
+0 V during power-up. Each integrator makes the complement of bessel with its
+own inverter. The sub-arrays' bottom plates join the plate node, so each
+integrator keeps the one phase-lead resistor sized for its Legendre
+capacitor.
 
 ![both modes](plots/modes.png)
 
 *Trimmed magnitude and group delay of both modes on transistors, with the
 extracted INT1, at tt, 27 °C and 1.8 V, each mode trimmed with its own code.
-Made by `doc/plots.py` from runs 715c762-response-legendre and
-715c762-response-bessel (`make response`).*
+Made by `doc/plots.py` from runs f308d40-response-legendre and
+f308d40-response-bessel (`make response`).*
 
 The Bessel response keeps its group delay within a few percent up to the
 corner, where the Legendre delay rises by about 80%, and pays for it in
@@ -299,22 +308,22 @@ bandwidth do not scale with the code.
 
 | t | +0 | +1 | +2 | +3 | +4 | +5 | +6 | +7 |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 0.7238 | 0.7314 | 0.7386 | 0.7452 | 0.7512 | 0.7575 | 0.7628 | 0.7684 |
-| 8 | 0.7732 | 0.7780 | 0.7824 | 0.7870 | 0.7910 | 0.7950 | 0.7986 | 0.8024 |
-| 16 | 0.8055 | 0.8092 | 0.8122 | 0.8153 | 0.8179 | 0.8209 | 0.8236 | 0.8265 |
-| 24 | 0.8288 | 0.8313 | 0.8335 | 0.8358 | 0.8378 | 0.8401 | 0.8420 | 0.8443 |
-| 32 | 0.8395 | 0.8499 | 0.8592 | 0.8686 | 0.8767 | 0.8850 | 0.8925 | 0.8998 |
-| 40 | 0.9067 | 0.9133 | 0.9194 | 0.9256 | 0.9313 | 0.9367 | 0.9418 | 0.9470 |
-| 48 | 0.9518 | 0.9563 | 0.9606 | 0.9649 | 0.9690 | 0.9732 | 0.9769 | 0.9805 |
-| 56 | 0.9839 | 0.9874 | 0.9907 | 0.9941 | 0.9972 | 1.0001 | 1.0028 | 1.0057 |
-| 64 | 1.0000 | 1.0141 | 1.0277 | 1.0405 | 1.0529 | 1.0644 | 1.0754 | 1.0857 |
-| 72 | 1.0964 | 1.1055 | 1.1150 | 1.1234 | 1.1320 | 1.1400 | 1.1479 | 1.1548 |
-| 80 | 1.1626 | 1.1694 | 1.1760 | 1.1819 | 1.1884 | 1.1942 | 1.2002 | 1.2052 |
-| 88 | 1.2109 | 1.2158 | 1.2210 | 1.2258 | 1.2307 | 1.2348 | 1.2392 | 1.2432 |
-| 96 | 1.2391 | 1.2600 | 1.2817 | 1.3000 | 1.3211 | 1.3378 | 1.3559 | 1.3712 |
-| 104 | 1.3897 | 1.4036 | 1.4190 | 1.4315 | 1.4473 | 1.4585 | 1.4722 | 1.4826 |
-| 112 | 1.4973 | 1.5073 | 1.5187 | 1.5275 | 1.5400 | 1.5483 | 1.5583 | 1.5658 |
-| 120 | 1.5779 | 1.5849 | 1.5938 | 1.6002 | 1.6104 | 1.6167 | 1.6247 | 1.6302 |
+| 0 | 0.7239 | 0.7316 | 0.7387 | 0.7454 | 0.7513 | 0.7577 | 0.7629 | 0.7685 |
+| 8 | 0.7733 | 0.7782 | 0.7825 | 0.7871 | 0.7911 | 0.7952 | 0.7987 | 0.8025 |
+| 16 | 0.8056 | 0.8093 | 0.8123 | 0.8154 | 0.8180 | 0.8210 | 0.8237 | 0.8266 |
+| 24 | 0.8289 | 0.8314 | 0.8336 | 0.8360 | 0.8379 | 0.8402 | 0.8421 | 0.8443 |
+| 32 | 0.8395 | 0.8501 | 0.8593 | 0.8687 | 0.8768 | 0.8851 | 0.8926 | 0.8999 |
+| 40 | 0.9067 | 0.9134 | 0.9194 | 0.9256 | 0.9314 | 0.9367 | 0.9418 | 0.9470 |
+| 48 | 0.9518 | 0.9564 | 0.9606 | 0.9649 | 0.9690 | 0.9732 | 0.9769 | 0.9805 |
+| 56 | 0.9839 | 0.9874 | 0.9906 | 0.9940 | 0.9971 | 1.0001 | 1.0028 | 1.0057 |
+| 64 | 1.0000 | 1.0140 | 1.0277 | 1.0404 | 1.0528 | 1.0643 | 1.0754 | 1.0856 |
+| 72 | 1.0963 | 1.1054 | 1.1148 | 1.1233 | 1.1319 | 1.1398 | 1.1478 | 1.1547 |
+| 80 | 1.1623 | 1.1691 | 1.1758 | 1.1817 | 1.1882 | 1.1939 | 1.2000 | 1.2050 |
+| 88 | 1.2107 | 1.2155 | 1.2207 | 1.2254 | 1.2305 | 1.2346 | 1.2389 | 1.2429 |
+| 96 | 1.2389 | 1.2597 | 1.2813 | 1.2996 | 1.3208 | 1.3373 | 1.3555 | 1.3706 |
+| 104 | 1.3892 | 1.4030 | 1.4184 | 1.4308 | 1.4468 | 1.4579 | 1.4715 | 1.4820 |
+| 112 | 1.4966 | 1.5065 | 1.5181 | 1.5267 | 1.5392 | 1.5476 | 1.5575 | 1.5650 |
+| 120 | 1.5770 | 1.5842 | 1.5930 | 1.5993 | 1.6095 | 1.6157 | 1.6239 | 1.6293 |
 <!-- end trim-table -->
 
 ![corner against code](plots/corner_code.png)
@@ -346,7 +355,7 @@ and the last line gives what the simulations actually reached.
 | Supply, 1.62 to 1.98 V against 1.8 V, trimmed, worst corner | ±0.06% | run ff06e25-extracted |
 | Mismatch, 10 samples at tt, slow and fast, against the nominal die | ±1.04% | run d42d2d7-ci |
 | Tester's measurement of f_mid (assumed, not measured here) | ±0.50% | assumption |
-| Sum | ±2.75% | against ±3% |
+| Sum | ±2.74% | against ±3% |
 | Worst trimmed corner simulated, every corner, supply and sample | 0.68% from 500 kHz | runs ff06e25-extracted and d42d2d7-ci |
 <!-- end budget -->
 
@@ -427,8 +436,8 @@ capacitance counted a second time (design review R14). The drawn INT1 is
 therefore simulated on `make mim`'s netlist, which removes one lone kit
 unit's plate coupling per MIM device (577.9 fF on each C1 and 258.0 fF on
 each Bessel sub-array), so the drawn C1 differs from the schematic's only by
-its wiring. The code table (commit 715c762) and the model's parameter files
-(commit 6bf1514) were made on that netlist, while the generated tables of
+its wiring. The code table (commit 0627741) and the model's parameter files
+(commit f308d40) were made on that netlist, with the T switches drawn, while the generated tables of
 the results, the budget and the drift are still the first version's.
 
 ## Model
