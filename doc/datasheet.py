@@ -20,13 +20,13 @@ UNITS = {"uV": "µV", "us": "µs", "deg": "°", "%": "%", "kHz": "kHz", "dB": "d
 
 # Short names of the rows, in the order of the tables
 RESULTS = {
-    "passband_gain": "Passband gain at 50 kHz, tt",
-    "passband_gain_corners": "Passband gain at 50 kHz, every corner",
-    "stopband_rejection": "Rejection of 2 MHz against 50 kHz",
-    "startup": "Start-up from the supply ramp",
+    "passband_gain": "Passband gain at 50 kHz, tt, at mid code (t = 64), untrimmed",
+    "passband_gain_corners": "Passband gain at 50 kHz, every corner, at mid code (t = 64), untrimmed",
+    "stopband_rejection": "Rejection of 2 MHz against 50 kHz, at mid code (t = 64), untrimmed",
+    "startup": "Start-up from the supply ramp, at mid code (t = 64), untrimmed",
     "dm_loop_stability": "DM loop phase margin, least of four op-amps",
     "cm_loop_stability": "CM loop phase margin, least of four op-amps",
-    "closed_filter_settling": "Step settling to 1%",
+    "closed_filter_settling": "Step settling to 1%, at mid code (t = 64), untrimmed",
     "trimmed_corner": "Trimmed −3 dB frequency, 27 °C, 1.62 to 1.98 V",
     "trimmed_corner_mismatch": "Trimmed −3 dB frequency, mismatch at tt",
     "trim_reach_down": "Trim reach below the mid-code corner",

@@ -135,8 +135,9 @@ The pins are in this order on the top cell: inp inn outp outn
 trim_coarse[2:0] trim_fine[4:0] bessel enable ibias vcm vdd vss.
 
 The trim code is t = 32 · (ones in trim_coarse) + trim_fine, from 0 (lowest
-corner) to 127 (highest). Any coarse pattern acts as its count of ones, so no
-code is illegal. Mid code t = 64 is trim_coarse 011 and trim_fine 00000.
+corner) to 127 (highest). Use only the thermometer patterns 000, 001, 011
+and 111, which the code table holds. Another pattern gives a corner that the
+table does not hold. Mid code t = 64 is trim_coarse 011 and trim_fine 00000.
 Each mode has its own code (see the trim procedure), and your system writes
 the code that goes with the mode that it selects. Changing the code or the
 mode while the filter runs steps the output.
@@ -194,9 +195,9 @@ mode, from the same run:
 | −3 dB frequency with the Legendre code (reported) | 485 to 515 kHz | 498.6–498.8, 496.7–496.9, 502.7–503.3 kHz |
 | Passband shape against 105/B4(s), 0.1 to 0.9 fc, −40 to 105 °C | ≤ 0.3 dB | 0.019, 0.029, 0.007 dB |
 | Group-delay variation, 1 kHz to fc, −40 to 105 °C | ≤ 5% | 3.0, 3.9, 2.1% |
-| Passband gain at 50 kHz, from power-up | −1 to +0.5 dB | −0.51, −0.50, −0.55 dB |
-| Rejection of 2 MHz at mid code (reported) | 40 dB, not reachable | 37.0, 44.0, 29.4 dB |
-| Start-up from the supply ramp | ≤ 20 µs | 6.5, 8.9, 5.4 µs |
+| Passband gain at 50 kHz, from power-up, at mid code (t = 64), untrimmed | −1 to +0.5 dB | −0.51, −0.50, −0.55 dB |
+| Rejection of 2 MHz, at mid code (t = 64), untrimmed (reported) | 40 dB, not reachable | 37.0, 44.0, 29.4 dB |
+| Start-up from the supply ramp, at mid code (t = 64), untrimmed | ≤ 20 µs | 6.5, 8.9, 5.4 µs |
 | HD3, 1 Vppd at 50 kHz, trimmed | ≤ −55 dBc | −96.1, −90.6, −85.9 dBc |
 | Input-referred noise, slow, 105 °C | ≤ 100 µV | 62.6 µV |
 | DM and CM loop margins, codes 0, 64 and 127 | ≥ 45° | DM 67.2, 74.0, 61.0°; CM 65.0, 68.1, 60.2° |
@@ -207,13 +208,13 @@ mode, from the same run:
 
 | Row | Limit | Schematic: tt, slow, fast | Extracted INT1: tt, slow, fast | Mismatch, extracted INT1, run d42d2d7-ci |
 |---|---|---|---|---|
-| Passband gain at 50 kHz, tt | -1 to 0.5 dB | -0.48, —, — | -0.48, —, — | — |
-| Passband gain at 50 kHz, every corner | -1 to 0.5 dB | -0.48, -0.456, -0.532 | -0.48, -0.46, -0.533 | — |
-| Rejection of 2 MHz against 50 kHz | ≥ 40 dB | 57.9, 65.1, 50.0 | 58.3, 65.5, 50.4 | — |
-| Start-up from the supply ramp | ≤ 20 µs | 6.46, 8.79, 5.41 | 6.47, 8.74, 5.42 | — |
+| Passband gain at 50 kHz, tt, at mid code (t = 64), untrimmed | -1 to 0.5 dB | -0.48, —, — | -0.48, —, — | — |
+| Passband gain at 50 kHz, every corner, at mid code (t = 64), untrimmed | -1 to 0.5 dB | -0.48, -0.456, -0.532 | -0.48, -0.46, -0.533 | — |
+| Rejection of 2 MHz against 50 kHz, at mid code (t = 64), untrimmed | ≥ 40 dB | 57.9, 65.1, 50.0 | 58.3, 65.5, 50.4 | — |
+| Start-up from the supply ramp, at mid code (t = 64), untrimmed | ≤ 20 µs | 6.46, 8.79, 5.41 | 6.47, 8.74, 5.42 | — |
 | DM loop phase margin, least of four op-amps | ≥ 45° | 65.5, 70.1, 58.1 | 65.5, 70.1, 58.1 | — |
 | CM loop phase margin, least of four op-amps | ≥ 45° | 67.7, 70.3, 62.9 | 66.9, 68.4, 62.9 | — |
-| Step settling to 1% | ≤ 12 µs | 5.67, 6.92, 4.56 | 5.71, 6.97, 4.59 | — |
+| Step settling to 1%, at mid code (t = 64), untrimmed | ≤ 12 µs | 5.67, 6.92, 4.56 | 5.71, 6.97, 4.59 | — |
 | Trimmed −3 dB frequency, 27 °C, 1.62 to 1.98 V | 485 to 515 kHz | 499.4 to 499.7, 499.4 to 499.7, 500.5 to 500.7 | 500.6 to 500.9, 501.5 to 501.9, 499.7 to 499.8 | — |
 | Trimmed −3 dB frequency, mismatch at tt | 485 to 515 kHz | — | — | tt 500.2 to 502.0 |
 | Trim reach below the mid-code corner | ≥ 18 % | 27.6, 27.6, 27.7 | 27.6, 27.6, 27.7 | — |
