@@ -50,5 +50,21 @@ mode_switch_resistance, at most 220 Ω), and 178 Ω at ss, 105 °C and
 most 0.15 nA while the plate node swings ±0.35 V about VDD/2 at ff, 105 °C
 and 1.62 V.
 
-On the schematic, the failing case gives −88.6 dBc in Bessel mode and
-−90.1 dBc in Legendre mode.
+With INT1 drawn and extracted, the failing case (crossing fast_hot_low_rc
+at 1.62 V) gives −88.7 dBc in Bessel mode and −90.1 dBc in Legendre mode,
+and the worst of every crossing at either supply is −87.2 dBc (sf, 105 °C,
+1.62 V, Bessel), in ``make crossings`` on commit f308d40
+(doc/corner-crossings.rst). The hd3 and bessel_hd3 rows now hold at 1.62
+and 1.98 V at every corner, and ``make crossings`` runs the filter's HD3 in
+both modes at both supplies at every crossing.
+
+Note that the loops bench's HD3 at INT1's virtual grounds, a figure with no
+row, reads −47.8 dBc at fast_hot_low_rc now against −57.1 dBc before the
+fix (doc/runs/7f6d097-crossings.log). The leak used to put a third harmonic
+40 times larger on INT1's output, whose share at the virtual grounds (the
+output's, divided by the op-amp's gain of about 230 at 150 kHz) was as
+large as the op-amp's own and partly cancelled it. Runs of that bench at
+fast_hot_low_rc on the schematic, by hand and not recorded, gave −47.1 to
+−47.2 dBc for INT1 with the T switches as drawn, with a 1/0.15 µm pull-up
+and with a single hold switch, against −55.6 dBc before the fix, so the
+figure is the op-amp's own.

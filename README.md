@@ -324,7 +324,7 @@ needs and does not contain. These commands build and check everything:
 | `make datasheet` | rewrites the datasheet's generated tables and plots from the runs recorded in `doc/runs/` |
 | `make table` | remakes `javrel/code_table.csv` from the whole filter at tt, 27 °C and 1.8 V (about 5 minutes on 4 cores) |
 | `make response` | records the trimmed magnitude and group delay of both modes at tt in `doc/runs/`, for the datasheet's plot |
-| `make crossings` | runs the block benches at the six corner crossings, outside CI |
+| `make crossings` | runs the block benches, the mode switch bench and the filter's HD3 in both modes at the six corner crossings, outside CI |
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list
