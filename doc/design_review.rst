@@ -253,7 +253,7 @@ corner, table error, HD3 and bank HD3); the rest were not compared.
        are replaced by fixed coordinate and track tables. The generic row
        drawer of the op-amp (opamp_mos_row) is still there, and the script
        is 1,907 lines, so it is not yet short.
-     - make layout and signoff run signoff/integ_in.toml: DRC clean in KLayout's and Magic's decks, LVS matched, int1_excess_phase 0.42, 0.25 and 0.64 deg (SIGNOFF PASS in the CI run on 6bf1514).
+     - make layout and signoff run signoff/integ_in.toml: DRC clean in KLayout's and Magic's decks, LVS matched, int1_excess_phase 0.42, 0.25 and 0.64 deg (SIGNOFF PASS in the CI run on 5845a57).
    * - R17
      - The drawn core was three times the planned area, 0.014 mm² of it
        full-size dummy MIM units.
@@ -314,7 +314,7 @@ corner, table error, HD3 and bank HD3); the rest were not compared.
        nothing (spice/cint.spice, cell csub).
      - Rows bessel_dm_loop_stability and bessel_cm_loop_stability (bench
        loops_bessel, codes 0, 64 and 127, at least 45 deg) and the
-       Legendre loop rows: Bessel DM 67.2, 74.0 and 61.0 deg and CM 65.0, 68.1 and 60.2 deg; Legendre DM 64.8, 69.6 and 57.4 deg and CM 66.0, 67.6 and 62.8 deg (CI run on 6bf1514).
+       Legendre loop rows: Bessel DM 66.8, 73.7 and 60.7 deg and CM 65.0, 68.1 and 60.2 deg; Legendre DM 64.1, 69.1 and 56.8 deg and CM 66.0, 67.6 and 62.7 deg (CI run on 5845a57).
    * - V2
      - A native switch with its gate at 0 V conducts while its terminals
        sit near 0 V, so a switch to vcm would hold the start-up low.
@@ -323,7 +323,7 @@ corner, table error, HD3 and bank HD3); the rest were not compared.
        a top plate, or between a top plate and its own plate node.
      - Rows startup and bessel_startup (bench function, from the supply
        ramp with the input at 0 V), filter_return_to_vcm and mode_change:
-       start-up 6.4, 9.4 and 5.4 us, Bessel start-up 6.5, 8.9 and 5.4 us, return to vcm 5.1, 5.6 and 4.5 us, mode change 4.1, 5.0 and 3.3 us (CI run on 6bf1514).
+       start-up 6.4, 8.7 and 5.2 us, Bessel start-up 6.3, 8.8 and 5.2 us, return to vcm 5.1, 5.6 and 4.5 us, mode change 4.1, 5.0 and 3.3 us (CI run on 5845a57).
    * - V3
      - The power-down current can't be met while the reference current is
        applied.
@@ -339,7 +339,7 @@ corner, table error, HD3 and bank HD3); the rest were not compared.
        corrected extraction, so that one code lands both corners within
        1% (doc/runs/f09b889-bessel-scale.csv).
      - Rows bessel_trimmed_corner (485 to 515 kHz) and
-       bessel_corner_legendre_code (reported): 498.6 to 498.8, 496.7 to 496.9 and 500.9 to 501.4 kHz with the Bessel code, and 498.6 to 498.8, 496.7 to 496.9 and 502.7 to 503.3 kHz with the Legendre code (CI run on 6bf1514).
+       bessel_corner_legendre_code (reported): 498.5 to 498.7, 496.6 to 496.8 and 500.8 to 501.3 kHz with the Bessel code, and 498.5 to 498.7, 496.6 to 496.8 and 502.7 to 503.2 kHz with the Legendre code (CI run on 5845a57).
    * - V5
      - The added rows would nearly double CI.
      - medium

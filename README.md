@@ -79,40 +79,36 @@ of its own, listed under the results. It can't reach 40 dB of rejection at
 ## Results
 
 Every figure below comes from one `.ci/run` on a clean clone of commit
-6bf1514 with an empty HOME, recorded in `doc/runs/6bf1514-ci.csv` (signoff's
-values.csv of `signoff run signoff/javrel.toml`). In that run every row of
-both configurations was met and `signoff run signoff/integ_in.toml` ended in
-SIGNOFF PASS, but the javrel run ended in SIGNOFF FAIL on its two circuit
-faults, which could no longer run on the corrected extraction
-(doc/failure-fault-on-extracted-cell.rst). They were moved to the schematic
-afterwards, and the circuits did not change. The final `.ci/run`, on a
-clean clone of commit 3bba799, gave every figure of the 6bf1514 run again to
-the last digit, and both configurations ended in SIGNOFF PASS. INT1 is the cell extracted from its layout by Magic
-(capacitance only), less the MIM plate coupling that Magic counts twice
-(`make mim`); INT2 to INT4 and the bias cell are schematics with estimated
-wire loads, which is why signoff labels the rows "on the schematic". Figures
-are at tt (1.8 V, 27 °C), slow (ss, 1.62 V, −40 °C, high R and C) and fast
-(ff, 1.98 V, 105 °C, low R and C), in that order, with `bessel` low unless a
-row says otherwise. The first version's figures, with the schematic INT1 as
-well, are in the datasheet's recorded runs of commit ff06e25.
+5845a57 with an empty HOME, recorded in `doc/runs/5845a57-ci.csv` (signoff's
+values.csv of `signoff run signoff/javrel.toml`). Both configurations ended
+in SIGNOFF PASS, and every planted fault was caught. INT1 is the cell
+extracted from its layout by Magic (capacitance only), less the MIM plate
+coupling that Magic counts twice (`make mim`); INT2 to INT4 and the bias
+cell are schematics with estimated wire loads, which is why signoff labels
+the rows "on the schematic". Figures are at tt (1.8 V, 27 °C), slow (ss,
+1.62 V, −40 °C, high R and C) and fast (ff, 1.98 V, 105 °C, low R and C), in
+that order, with `bessel` low unless a row says otherwise. The first
+version's figures, with the schematic INT1 as well, are in the datasheet's
+recorded runs of commit ff06e25.
 
 | Row | Limit | Extracted INT1 |
 |---|---|---|
-| Passband gain at 50 kHz, from power-up | −1 to +0.5 dB | −0.48, −0.46, −0.53 dB |
-| Rejection of 2 MHz against 50 kHz | ≥ 40 dB | 57.9, 65.1, 50.0 dB |
-| Start-up from the supply ramp, input at 0 V until it ends | ≤ 20 µs | 6.4, 9.4, 5.4 µs |
-| DM loop phase margin, least of four op-amps and five codes | ≥ 45° | 64.8, 69.6, 57.4° |
-| CM loop phase margin, least of four op-amps and five codes | ≥ 45° | 66.0, 67.6, 62.8° |
-| Step settling to 1%, whole filter | ≤ 12 µs | 5.7, 6.9, 4.6 µs |
-| Trimmed −3 dB frequency, 27 °C, 1.62 to 1.98 V | 485 to 515 kHz | 499.1–499.5, 498.8–499.3, 500.5–500.7 kHz |
-| Trimmed −3 dB frequency, 10 mismatch samples at tt | 485 to 515 kHz | 498.3 to 500.8 kHz |
-| Trim reach below / above the mid-code corner | ≥ 18% | 27.6 / 63.0, 27.6 / 62.6, 27.7 / 63.6% |
-| Largest step across a coarse boundary | ≤ 2.5% | 0.57, 0.54, 0.59% |
-| The same, 10 mismatch samples at tt | ≤ 2.5% | 0.51 to 0.64% |
+| Passband gain at 50 kHz, from power-up, at mid code (t = 64), untrimmed | −1 to +0.5 dB | −0.48, −0.46, −0.53 dB |
+| Rejection of 2 MHz against 50 kHz, at mid code (t = 64), untrimmed | ≥ 40 dB | 57.9, 65.1, 50.0 dB |
+| Start-up from the supply ramp, input at 0 V until it ends, at mid code (t = 64), untrimmed | ≤ 20 µs | 6.4, 8.7, 5.2 µs |
+| DM loop phase margin, least of four op-amps and five codes | ≥ 45° | 64.1, 69.1, 56.8° |
+| CM loop phase margin, least of four op-amps and five codes | ≥ 45° | 66.0, 67.6, 62.7° |
+| Step settling to 1%, whole filter, at mid code (t = 64), untrimmed | ≤ 12 µs | 5.7, 6.9, 4.6 µs |
+| Trimmed −3 dB frequency, 27 °C, 1.62 to 1.98 V | 485 to 515 kHz | 498.7–499.1, 498.2–498.7, 500.2–500.4 kHz |
+| Trimmed −3 dB frequency, 10 mismatch samples at tt | 485 to 515 kHz | 497.8 to 499.3 kHz |
+| Trim reach below / above the mid-code corner | ≥ 18% | 27.6 / 62.9, 27.6 / 62.5, 27.6 / 63.5% |
+| Largest step across a coarse boundary | ≤ 2.5% | 0.57, 0.53, 0.60% |
+| The same, 10 mismatch samples at tt | ≤ 2.5% | 0.51 to 0.70% |
 | Input-referred noise, 1 kHz to 500 kHz, slow, 105 °C | ≤ 100 µV (stretch 70) | 61.6 µV |
-| HD3, 1 Vppd at 50 kHz, trimmed | ≤ −55 dBc (stretch −65) | −95.9, −90.4, −91.6 dBc |
+| HD3, 1 Vppd at 50 kHz, trimmed, at 1.62 V | ≤ −55 dBc (stretch −65) | −93.1, −90.3, −90.1 dBc |
+| HD3, the same, at 1.98 V | ≤ −55 dBc (stretch −65) | −97.3, −96.6, −97.4 dBc |
 | Idle supply current, tt | ≤ 1.4 mA | 1.147 mA |
-| Model corner against the transistors, t = 0, 64, 127 | ≤ 2% | 0.13, 0.03, 0.34% |
+| Model corner against the transistors, t = 0, 64, 127 | ≤ 2% | 0.14, 0.03, 0.35% |
 | Largest step over all 128 codes, model | ≤ 2.5% | 1.72, 1.72, 1.71% |
 
 The two model rows are judged by the model bench (`bench/model.py`), which
@@ -130,13 +126,14 @@ The project's own rows ran in the same run:
 | Whole filter return to vcm from every output at 0 V | ≤ 20 µs | 5.1, 5.6, 4.5 µs |
 | vcm settling after the supply ramp | ≤ 2 µs | 0.59, 0.71, 0.47 µs |
 | Coarse-boundary step against the bank's own step | ≤ 0.5 points | 0.41, 0.39, 0.43 |
-| Passband shape against optimum-L, 0.1 to 0.9 fc, at −40, 27 and 105 °C and every supply | ≤ 0.3 dB | 0.06, 0.19, 0.21 dB |
-| Stopband shape, 1.5 to 4 fc (stretch) | ≤ 0.3 dB | 0.33, 0.67, 0.41 dB, unmet at every corner |
-| Code table error, every fourth code and both sides of each boundary, 27 °C, 1.8 V (at tt this is repeatability, because the table is made there by the same deck) | ≤ 0.4% | 0.0001, 0.22, 0.34% |
-| Trimmed corner, 10 mismatch samples at slow and at fast, 27 °C | 485 to 515 kHz | 498.0 to 500.6 kHz |
-| Coarse-boundary step, 10 mismatch samples at slow and at fast | ≤ 2.5% | 0.47 to 0.67% |
-| DC output offset, 10 samples at tt | ±10 mV | −5.4 to +4.1 mV |
-| DC output common mode against vcm, 10 samples at tt | ±30 mV | −7.0 to +6.1 mV |
+| Passband shape against optimum-L, 0.1 to 0.9 fc, at −40, 27 and 105 °C and every supply | ≤ 0.3 dB | 0.07, 0.20, 0.20 dB |
+| Stopband shape, 1.5 to 4 fc (stretch) | ≤ 0.3 dB | 0.36, 0.70, 0.38 dB, unmet at every corner |
+| Code table error, every fourth code and both sides of each boundary, 27 °C, 1.8 V (at tt this is repeatability, because the table is made there by the same deck) | ≤ 0.4% | 0.00005, 0.22, 0.34% |
+| Trimmed corner, 10 mismatch samples at slow and at fast, 27 °C | 485 to 515 kHz | 497.0 to 500.9 kHz |
+| Coarse-boundary step, 10 mismatch samples at slow and at fast | ≤ 2.5% | 0.48 to 0.72% |
+| DC output offset, 10 samples at tt | ±10 mV | −1.8 to +5.5 mV |
+| DC output common mode against vcm, 10 samples at tt | ±30 mV | −4.7 to +11.8 mV |
+| Closed mode T's series resistance, at 1.62 and 1.98 V | ≤ 220 Ω | 126 and 115, 103 and 93, 150 and 140 Ω |
 | Op-amp input noise at 20 kHz, alone (stretch, a design target) | ≤ 12 nV/√Hz | 14.3, 12.2, 16.7 nV/√Hz, unmet |
 
 The Bessel rows, with `bessel` high, ran in the same run. Each mode is
@@ -144,90 +141,88 @@ trimmed with its own code, from its own mid-code corner.
 
 | Row | Limit | Extracted INT1 |
 |---|---|---|
-| Bessel trimmed −3 dB frequency, 27 °C, 1.62 to 1.98 V | 485 to 515 kHz | 498.6–498.8, 496.7–496.9, 500.9–501.4 kHz |
-| Bessel −3 dB frequency with the Legendre code (reported) | 485 to 515 kHz | 498.6–498.8, 496.7–496.9, 502.7–503.3 kHz |
-| Bessel passband shape against 105/B4(s), 0.1 to 0.9 fc, −40 to 105 °C | ≤ 0.3 dB | 0.019, 0.029, 0.007 dB |
+| Bessel trimmed −3 dB frequency, 27 °C, 1.62 to 1.98 V | 485 to 515 kHz | 498.5–498.7, 496.6–496.8, 500.8–501.3 kHz |
+| Bessel −3 dB frequency with the Legendre code (reported) | 485 to 515 kHz | 498.5–498.7, 496.6–496.8, 502.7–503.2 kHz |
+| Bessel passband shape against 105/B4(s), 0.1 to 0.9 fc, −40 to 105 °C | ≤ 0.3 dB | 0.019, 0.030, 0.007 dB |
 | Bessel group-delay variation, 1 kHz to fc, −40 to 105 °C | ≤ 5% | 3.0, 3.9, 2.1% |
-| Bessel passband gain at 50 kHz, from power-up | −1 to +0.5 dB | −0.51, −0.50, −0.55 dB |
-| Bessel rejection of 2 MHz, mid code (reported) | 40 dB, not reachable | 37.0, 44.0, 29.4 dB |
-| Bessel start-up from the supply ramp | ≤ 20 µs | 6.5, 8.9, 5.4 µs |
-| Bessel HD3, 1 Vppd at 50 kHz, trimmed | ≤ −55 dBc (stretch −65) | −96.1, −90.6, −85.9 dBc |
+| Bessel passband gain at 50 kHz, from power-up, at mid code (t = 64), untrimmed | −1 to +0.5 dB | −0.51, −0.50, −0.55 dB |
+| Bessel rejection of 2 MHz, at mid code (t = 64), untrimmed (reported) | 40 dB, not reachable | 37.0, 44.0, 29.4 dB |
+| Bessel start-up from the supply ramp, at mid code (t = 64), untrimmed | ≤ 20 µs | 6.3, 8.8, 5.2 µs |
+| Bessel HD3, 1 Vppd at 50 kHz, trimmed, at 1.62 V | ≤ −55 dBc (stretch −65) | −93.3, −90.5, −88.7 dBc |
+| Bessel HD3, the same, at 1.98 V | ≤ −55 dBc (stretch −65) | −97.5, −96.8, −97.7 dBc |
 | Bessel input-referred noise, slow, 105 °C | ≤ 100 µV (stretch 70) | 62.6 µV |
-| Bessel DM loop margin, least of four op-amps, codes 0, 64, 127 | ≥ 45° | 67.2, 74.0, 61.0° |
+| Bessel DM loop margin, least of four op-amps, codes 0, 64, 127 | ≥ 45° | 66.8, 73.7, 60.7° |
 | Bessel CM loop margin, the same | ≥ 45° | 65.0, 68.1, 60.2° |
 | Mode change while running, 0.5 V DC in, slower direction to 1% | ≤ 20 µs | 4.1, 5.0, 3.3 µs |
 
 The Bessel rejection is taken at mid code, untrimmed, so it follows each
-corner's own mid-code frequency (467, 367 and 607 kHz at the corner's
-temperature). The plan estimates about 34 dB for a Bessel corner at
-500 kHz; no bench here measures the rejection with the Bessel code.
+corner's own mid-code frequency at the corner's temperature. The plan estimates about 34 dB for a Bessel corner at
+500 kHz; no bench here measures the rejection with the Bessel code. With
+the Legendre code the Bessel corner lies −0.08, −0.39 and +0.49% from the
+Legendre corner at 27 °C and 1.8 V, inside the 1% for which the Bessel set
+is scaled.
 
 The drift and spread are reported, not bound. Trimmed at 27 °C and 1.8 V,
 the Legendre corner moves by +2.2 to +2.3% at −40 °C and −3.5 to −3.6% at
-105 °C at every corner and supply (481.4 to 511.0, 480.9 to 510.8 and 483.1
-to 512.0 kHz over −40 to 105 °C), so the 105 °C points lie just outside
+105 °C at every corner and supply (480.8 to 510.7, 480.2 to 510.4 and 482.7
+to 511.8 kHz over −40 to 105 °C), so the 105 °C points lie just outside
 ±3%, which the stretch rows trimmed_corner_over_temperature and
 trimmed_drift print as unmet. The drift carries two caveats, given in the
 datasheet's section on it. The untrimmed mid-code corner at 27 °C and 1.8 V
-is 464.4 kHz at tt, 368.5 kHz at slow and 606.0 kHz at fast (463.3 to
-465.7 kHz over the tt samples), and the trim picks codes 70, 102 and 23. In
-Bessel mode it is 463.5, 366.9 and 607.0 kHz, and the trim picks 70, 102 and
+is 464.0 kHz at tt, 368.2 kHz at slow and 605.5 kHz at fast (462.9 to
+464.2 kHz over the tt samples), and the trim picks codes 70, 102 and 23. In
+Bessel mode it is 463.4, 366.8 and 606.9 kHz, and the trim picks 70, 102 and
 22.
 
 The open-loop HD3 of each op-amp, taken from its input error while the
 filter passes 1 Vppd at 50 kHz at mid code, is −56.8 to −57.6, −54.7 to
-−56.7 and −55.6 to −56.4 dBc, and INT1's loop gain at 150 kHz is at least
-40.3, 39.7 and 40.3 dB over the five codes, so the filter's HD3 sits near
-−90 dBc (logs `doc/runs/6bf1514-ci-loops-{tt,slow,fast}.log`). The DM margin
-at fast, 57.4° for INT4, is under the plan's 60° target and above the 45°
-row. The op-amp's input noise alone is in `doc/runs/6bf1514-ci-opamp_noise-*.log`.
+−56.7 and −55.3 to −56.3 dBc, and INT1's loop gain at 150 kHz is at least
+40.3, 39.7 and 40.4 dB over the five codes, so the filter's HD3 sits near
+−90 dBc (logs `doc/runs/5845a57-ci-loops-{tt,slow,fast}.log`). The DM margin
+at fast, 56.8° for INT4, is under the plan's 60° target and above the 45°
+row. The op-amp's input noise alone is in
+`doc/runs/6bf1514-ci-opamp_noise-*.log`, a run of the same op-amp, whose
+figures the 5845a57 run gave again (14.3, 12.2 and 16.7 nV/√Hz).
 
 The faults are planted in copies. The dropped via between the C1 pair's top
-plates and the virtual ground fails LVS of integ_in, caught in the 6bf1514
-run. The two circuit faults patch a leaf schematic that the drawn INT1 holds
-too, and the corrected extraction must match its schematic, so in a copy
-with the patch no run with the extracted INT1 can start. Each circuit fault
-therefore runs its bench at tt with every cell as its schematic: the CMFB
-sense wired to the wrong side leaves the CM loop with no margin to measure
-(cm_loop_stability not measured), and the swapped bank branches raise the
-model's largest step to 11.08% (trim_step_model missed). Both were run by
-hand with `signoff sim` on patched copies of commit 6bf1514 and then through
-`signoff run signoff/javrel.toml --only faults` on commit 5f5b481, which caught
-both in 185 s.
+plates and the virtual ground fails LVS of integ_in. The two circuit faults
+patch a leaf schematic that the drawn INT1 holds too, and the corrected
+extraction must match its schematic, so in a copy with the patch no run with
+the extracted INT1 can start. Each circuit fault therefore runs its bench at
+tt with every cell as its schematic: the CMFB sense wired to the wrong side
+leaves the CM loop with no margin to measure (cm_loop_stability not
+measured), and the swapped bank branches raise the model's largest step
+(trim_step_model missed). All three were caught in the 5845a57 run.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 3bba799 with an empty HOME passed
-in 1818 s (30.3 minutes) on 8 cores, just over the specification's aim of
-30 minutes. `make check` took 1817 s of it, of which the javrel
-configuration's rows took 1569 s and its faults 230 s, and both
-configurations ended in SIGNOFF PASS. Every figure of that run equals the
-6bf1514 run's. By bench, from the run folders' times:
+`.ci/run` on a clean clone of commit 5845a57 with an empty HOME passed in
+2419 s (40.3 minutes) on 8 cores, against the specification's aim of 30
+minutes, so the aim is missed. `make check` took 2417 s of it, of which the
+javrel configuration's rows took 2034 s and its faults 355 s. By bench, from
+the run folders' times:
 
 | Bench | Runs | CPU-minutes | Longest run |
 |---|---|---|---|
-| trimmed (both modes) | 67 | 59.5 | 1.2 min |
-| codes | 33 | 45.4 | 1.6 min |
-| function (both modes) | 3 | 21.1 | 7.2 min |
-| loops | 3 | 18.8 | 6.7 min |
-| table | 3 | 14.9 | 5.0 min |
-| hd3 (both modes) | 3 | 12.2 | 4.4 min |
-| model | 3 | 6.2 | 2.1 min |
-| loops_bessel | 3 | 6.2 | 2.2 min |
-| mode_change | 3 | 5.4 | 1.9 min |
-| step, filter_start, offset, noise, bank_hd3 and the rest | 29 | 12.2 | 1.6 min |
-| all rows | 150 | 202.0 | |
+| codes | 33 | 60.8 | 2.2 min |
+| trimmed (both modes) | 67 | 53.6 | 1.4 min |
+| hd3 (both modes, 1.62 and 1.98 V) | 6 | 31.2 | 5.6 min |
+| function (both modes) | 3 | 27.9 | 9.4 min |
+| loops | 3 | 24.4 | 8.4 min |
+| table | 3 | 19.7 | 6.8 min |
+| loops_bessel | 3 | 9.4 | 3.3 min |
+| mode_change | 3 | 9.2 | 3.2 min |
+| model | 3 | 8.1 | 2.8 min |
+| step, filter_start, offset, noise, bank_hd3, mode_switch and the rest | 38 | 16.6 | 2.1 min |
+| all rows | 159 | 260.9 | |
 
-The two circuit faults add 230 s at the end, each with a clean and a faulted
-run of its bench at tt. The 6bf1514 run spent 1890 s and 242 CPU-minutes in
-the same rows. After 3bba799 the trimmed bench takes its Bessel figures on
-the nominal die only, since no Bessel row takes mismatch samples, which cut
-its CPU-minutes from 59.5 to 49.5; yet the next `.ci/run`, on a clean clone
-of commit b256c7d, took 2116 s (35.3 minutes), with 1787 s in the rows and
-305 s in the faults, because every other bench ran 10 to 50% slower in it
-(codes 59.1 CPU-minutes, 228 in all). Its figures equal the 6bf1514 run's to
-the last digit. The run time on this machine therefore varies by about 15%
-between runs, and CI meets the 30-minute aim in neither.
+The two circuit faults add 355 s at the end, each with a clean and a faulted
+run of its bench at tt. The earlier runs on clean clones took 1818 s on
+commit 3bba799 and 2116 s on commit b256c7d, with 202 and 228 CPU-minutes in
+the rows. The hd3 rows of both modes now hold at 1.62 and 1.98 V, which
+doubles the hd3 bench's runs, and the run time on this machine varies by
+about 15% between runs (the codes bench alone took 45.4, 59.1 and 60.8
+CPU-minutes in those three runs).
 
 Most of a filter bench's time goes into reading the netlist and into
 operating points. With the supply up, every operating point of the whole
@@ -290,8 +285,8 @@ instances in `spice/integ_in.spice` to the same value. Units from 18.31 to
 19.05 µm (±2%) have been drawn DRC clean and matched in LVS.
 
 signoff/integ_in.toml checks it: DRC clean in KLayout's and Magic's decks,
-LVS matched, and its row met (0.40, 0.22 and 0.64° at tt, slow and fast in
-the layout's own sign-off run on commit 79dbb81). Magic extracts 8.8 pF of
+LVS matched, and its row met (0.42, 0.25 and 0.64° at tt, slow and fast in
+the CI run on commit 5845a57). Magic extracts 8.9 pF of
 wiring capacitance. Its sky130A extraction counts every MIM's plate
 capacitance a second time, as coupling between its two nets (most of the
 627 fF between the top-plate and bottom-plate nets of each C1), so the drawn
@@ -300,7 +295,7 @@ unit's figure per MIM device (doc/failure-mim-plate-double-count.rst).
 Between the two sides, vgn carries 7 fF more to ground than vgp (107 against
 100 fF), each virtual ground has 16 fF to its own output and under 2 fF to
 the other, and platen carries 10 fF more to ground than platep (198 against
-188 fF).
+188 fF), in `make mim`'s netlist on commit 5845a57.
 
 ## Set-up
 

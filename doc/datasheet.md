@@ -78,9 +78,10 @@ gives 105/B4(s). The capacitors change, and nothing else does.
 
 The Bessel set is 1.0085 × g × 8.376 pF, the Legendre set's scale times a
 factor fitted on transistors, with the extracted INT1, so that one code puts
-both modes' corners within 1% of each other at every corner (run
-f09b889-bessel-scale in doc/runs: −0.13, −0.46 and +0.46% at tt, slow and
-fast). C1 gains a sub-array of eight units that bessel switches in, and C2 to
+both modes' corners within 1% of each other at every corner. With the T
+switches of the CI run on commit 5845a57, the Bessel corner with the
+Legendre code lies −0.08, −0.39 and +0.49% from the Legendre corner at tt,
+slow and fast (27 °C, 1.8 V). C1 gains a sub-array of eight units that bessel switches in, and C2 to
 C4 are split into eight kept units and eight Legendre-only units that bessel
 switches out.
 
@@ -95,7 +96,7 @@ ground has steady voltages on every terminal and stays off, and the outer
 device leaks from VDD into the plate node, which the op-amp drives, so no
 open switch adds a current that depends on the signal to a virtual ground.
 A closed mode T measures 92 to 150 Ω over the corners and both supply ends
-(row mode_switch_resistance, at most 220 Ω). No switch goes to vcm, because
+(row mode_switch_resistance, at most 220 Ω, CI run on 5845a57). No switch goes to vcm, because
 a native device with its gate at 0 V conducts while its terminals sit near
 0 V during power-up. Each integrator makes the complement of bessel with its
 own inverter. The sub-arrays' bottom plates join the plate node, so each
@@ -113,7 +114,7 @@ The Bessel response keeps its group delay within a few percent up to the
 corner, where the Legendre delay rises by about 80%, and pays for it in
 rejection: at mid code, untrimmed, the Bessel response gives 37.0, 44.0 and
 29.4 dB at 2 MHz at tt, slow and fast, against the Legendre response's 57.9,
-65.1 and 50.0 dB (CI run on 6bf1514). The specification's rows judge the
+65.1 and 50.0 dB (CI run on 5845a57). The specification's rows judge the
 Legendre response. The Bessel rows are the project's own and are listed under
 the results.
 
@@ -183,25 +184,39 @@ the first version's recorded runs on commit ff06e25, before the Bessel
 sub-arrays were added and before the extraction's MIM double count was
 removed, and they have not been remade on the second version yet. The
 second version's figures in Legendre mode, from one `.ci/run` on a clean
-clone of commit 6bf1514 with the corrected extraction of INT1
-(doc/runs/6bf1514-ci.csv), are in the README's results, and they differ
-from the tables below by up to about 0.6% in the trimmed corner and 0.7° in
+clone of commit 5845a57 with the T switches and the corrected extraction of
+INT1 (doc/runs/5845a57-ci.csv), are in the README's results, and they differ
+from the tables below by up to about 0.7% in the trimmed corner and 1.4° in
 the loop margins. Use the README's figures for the circuit as it is. Bessel
 mode, from the same run:
 
 | Row | Limit | Extracted INT1: tt, slow, fast |
 |---|---|---|
-| Trimmed −3 dB frequency with the Bessel code, 27 °C, 1.62 to 1.98 V | 485 to 515 kHz | 498.6–498.8, 496.7–496.9, 500.9–501.4 kHz |
-| −3 dB frequency with the Legendre code (reported) | 485 to 515 kHz | 498.6–498.8, 496.7–496.9, 502.7–503.3 kHz |
-| Passband shape against 105/B4(s), 0.1 to 0.9 fc, −40 to 105 °C | ≤ 0.3 dB | 0.019, 0.029, 0.007 dB |
+| Trimmed −3 dB frequency with the Bessel code, 27 °C, 1.62 to 1.98 V | 485 to 515 kHz | 498.5–498.7, 496.6–496.8, 500.8–501.3 kHz |
+| −3 dB frequency with the Legendre code (reported) | 485 to 515 kHz | 498.5–498.7, 496.6–496.8, 502.7–503.2 kHz |
+| Passband shape against 105/B4(s), 0.1 to 0.9 fc, −40 to 105 °C | ≤ 0.3 dB | 0.019, 0.030, 0.007 dB |
 | Group-delay variation, 1 kHz to fc, −40 to 105 °C | ≤ 5% | 3.0, 3.9, 2.1% |
 | Passband gain at 50 kHz, from power-up, at mid code (t = 64), untrimmed | −1 to +0.5 dB | −0.51, −0.50, −0.55 dB |
 | Rejection of 2 MHz, at mid code (t = 64), untrimmed (reported) | 40 dB, not reachable | 37.0, 44.0, 29.4 dB |
-| Start-up from the supply ramp, at mid code (t = 64), untrimmed | ≤ 20 µs | 6.5, 8.9, 5.4 µs |
-| HD3, 1 Vppd at 50 kHz, trimmed | ≤ −55 dBc | −96.1, −90.6, −85.9 dBc |
+| Start-up from the supply ramp, at mid code (t = 64), untrimmed | ≤ 20 µs | 6.3, 8.8, 5.2 µs |
 | Input-referred noise, slow, 105 °C | ≤ 100 µV | 62.6 µV |
-| DM and CM loop margins, codes 0, 64 and 127 | ≥ 45° | DM 67.2, 74.0, 61.0°; CM 65.0, 68.1, 60.2° |
+| DM and CM loop margins, codes 0, 64 and 127 | ≥ 45° | DM 66.8, 73.7, 60.7°; CM 65.0, 68.1, 60.2° |
 | Mode change while running, 0.5 V DC in, to 1% | ≤ 20 µs | 4.1, 5.0, 3.3 µs |
+
+HD3 is held at both ends of the supply range at every corner, in both
+modes, each mode trimmed with its own code. From the same run:
+
+| HD3, 1 Vppd at 50 kHz, trimmed (≤ −55 dBc, stretch −65) | tt | slow | fast |
+|---|---|---|---|
+| Legendre, 1.62 V | −93.1 dBc | −90.3 dBc | −90.1 dBc |
+| Legendre, 1.98 V | −97.3 dBc | −96.6 dBc | −97.4 dBc |
+| Bessel, 1.62 V | −93.3 dBc | −90.5 dBc | −88.7 dBc |
+| Bessel, 1.98 V | −97.5 dBc | −96.8 dBc | −97.7 dBc |
+
+The corners keep their own temperature (27, −40 and 105 °C) and process at
+both supplies. The lowest figures are at 1.62 V and 105 °C, where an open
+native switch leaks most, and the corner crossings (`make crossings`, commit
+f308d40) put the worst of both modes at −87.2 dBc (sf, 105 °C, 1.62 V, Bessel).
 
 <!-- begin results -->
 *Generated by `doc/datasheet.py` from runs ff06e25-schematic, ff06e25-extracted, d42d2d7-ci (doc/runs/). Do not edit.*
