@@ -352,7 +352,7 @@ corner, table error, HD3 and bank HD3); the rest were not compared.
        A coarse-then-fine corner sweep was tried and dropped, because each
        sweep's operating point costs more than the AC points it saves
        (doc/runs/b5c974a-speed.csv).
-     - CI on clean clones passed in 1818 s on 3bba799 and in 2116 s on b256c7d (30.3 and 35.3 minutes, 202 and 228 CPU-minutes in the javrel rows), so the aim of 30 minutes is still missed (README, section CI time).
+     - CI on clean clones passed in 1818 s on 3bba799, 2116 s on b256c7d and 2419 s on 5845a57, with the hd3 rows at both supply ends (30.3, 35.3 and 40.3 minutes, 202, 228 and 261 CPU-minutes in the javrel rows), so the aim of 30 minutes is still missed (README, section CI time).
 
 The points that the review of the first cut found sound (HD3 at the slow
 corner not a tolerance artefact, ``reset`` restoring the deck's temperature,
