@@ -34,7 +34,8 @@ print ron_ohm
 
 * Leak of the open switches into vg, against its value at vdd/2
 dc Vswing -0.35 0.35 0.05
-let at_mid = length(v(swing)) / 2
+* Index of the sweep point at vdd/2, the middle one of the odd count
+let at_mid = floor(length(v(swing)) / 2)
 let i_on = -i(Vvg_on)
 let i_off = -i(Vvg_off)
 let leak_on_na = vecmax(abs(i_on - i_on[at_mid]))*1e9

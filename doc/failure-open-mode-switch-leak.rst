@@ -42,13 +42,15 @@ device at the virtual ground then has steady voltages on all its terminals
 and a gate 0.8 V below its source, and the outer device leaks from vdd into
 the plate node, which the op-amp drives through the phase-lead resistor.
 The mode T is two 40/0.5 µm devices, the hold T two 1/0.5 µm devices, and
-each PMOS is long so that it passes at most 6 to 18 µA while a virtual
-ground still sits near 0 V at power-up. The closed mode T measures 92 to
-150 Ω at tt, slow and fast at 1.62 and 1.98 V (bench mode_switch, row
-mode_switch_resistance, at most 220 Ω), and 178 Ω at ss, 105 °C and
-1.62 V. The open switches change the current into the virtual ground by at
-most 0.15 nA while the plate node swings ±0.35 V about VDD/2 at ff, 105 °C
-and 1.62 V.
+each PMOS is long so that it passes at most 6 to 18 µA (a DC deck run by
+hand, not committed) while a virtual ground still sits near 0 V at
+power-up. The closed mode T measures 92 to 150 Ω at tt, slow and fast at
+1.62 and 1.98 V (bench mode_switch, row mode_switch_resistance, at most
+220 Ω, CI run on 5845a57), and 179.7 Ω at its worst crossing, ss, 105 °C
+and 1.62 V with high R and C (``make crossings`` on commit f308d40). In the
+same CI run the open switches change the current into the virtual ground by
+at most 0.15 nA while the plate node swings ±0.35 V about VDD/2 (fast
+corner at 1.62 V).
 
 With INT1 drawn and extracted, the failing case (crossing fast_hot_low_rc
 at 1.62 V) gives −88.7 dBc in Bessel mode and −90.1 dBc in Legendre mode,

@@ -37,9 +37,9 @@ X2 top bot cint8 w=20.08
 X1 top plate cint8 w={w}
 
 * Mode T, vg to the top plate
-* 40/0.5 um, 8 fingers, each: the pair measures 82 to 185 Ohm from -40 to
-* 105 C at 1.62 and 1.98 V over tt, ss, ff, sf and fs, under the 220 Ohm that
-* keeps the Legendre shape within 0.1 dB
+* 40/0.5 um, 8 fingers, each: the pair measures 92 to 180 Ohm over the
+* corners and crossings at 1.62 and 1.98 V (bench mode_switch), under the
+* 220 Ohm that keeps the Legendre shape within 0.1 dB
 XMs1 vg on mid vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMs2 mid on top vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
